@@ -1,0 +1,117 @@
+"""Cell builder"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from aster_tiles.cells import diffpair, guardring, mirror
+from aster_tiles.cells.array import ArrayCell, build_layout
+from aster_tiles.params import DiffPair, GuardRing, Mirror, ParamError
+
+GENERATOR = "aster_tiles/build.py"
+RING_KEYS = {"ring_width": "width", "ring_clearance": "clearance"}
+
+
+def make_cell(entry: dict) -> ArrayCell:
+    """One cell from a table of the grid or library file."""
+    entry = dict(entry)
+    try:
+        name = entry.pop("name")
+        kind = entry.pop("kind")
+    except KeyError as missing:
+        raise ParamError(str(missing).strip("'"), "missing from a cell entry") from None
+    ring_args = {RING_KEYS[k]: entry.pop(k) for k in list(entry) if k in RING_KEYS}
+    if kind == "guardring":
+        return guardring.make(name, GuardRing(**entry, **ring_args))
+    if kind not in ("diffpair", "mirror"):
+        raise ParamError("kind", f"unknown cell kind '{kind}' in {name}")
+    builder = {"diffpair": (DiffPair, diffpair), "mirror": (Mirror, mirror)}[kind]
+    device = entry.get("device", "nfet_01v8")
+    polarity = "n" if "nfet" in device else "p"
+    if ring_args:
+        entry["ring"] = GuardRing(tap="p" if polarity == "n" else "n", **ring_args)
+    try:
+        params = builder[0](**entry)
+    except TypeError as error:
+        raise ParamError(name, str(error)) from None
+    return builder[1].make(name, params)
+
+
+def read_cells(paths: list[Path]) -> list[ArrayCell]:
+    cells = []
+    names = set()
+    for path in paths:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        entries = data.get("cell")
+        if not entries:
+            raise ValueError(f"{path}: no [[cell]] entries")
+        for entry in entries:
+            cell = make_cell(entry)
+            if cell.name in names:
+                raise ValueError(f"{path}: cell {cell.name} is listed twice")
+            names.add(cell.name)
+            cells.append(cell)
+    return cells
+
+
+def write_netlists(cells: list[ArrayCell], folder: Path) -> None:
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        (folder / f"{cell.name}.spice").write_text(cell.spice(GENERATOR))
+
+
+def build_one(cell: ArrayCell, build: Path) -> tuple[str, float]:
+    start = time.monotonic()
+    build_layout(cell, build / "cells" / cell.name, build / "gds" / f"{cell.name}.gds")
+    return cell.name, time.monotonic() - start
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="Build aster-tiles cells from their parameter files.")
+    parser.add_argument("what", choices=["netlist", "gds", "list"])
+    parser.add_argument("files", nargs="+", type=Path, help="grid or library files with [[cell]] tables")
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    args = parser.parse_args(argv)
+
+    try:
+        cells = read_cells(args.files)
+    except (ParamError, ValueError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 2
+
+    if args.what == "list":
+        print(" ".join(cell.name for cell in cells))
+        return 0
+    if args.what == "netlist":
+        write_netlists(cells, args.out)
+        print(f"build: wrote {len(cells)} netlists to {args.out}")
+        return 0
+
+    write_netlists(cells, args.out / "netlist")
+    failed = 0
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = {pool.submit(build_one, cell, args.out): cell.name for cell in cells}
+        for future, name in futures.items():
+            try:
+                _, seconds = future.result()
+                print(f"build: {name} in {seconds:.1f} s", flush=True)
+            except Exception as error:  # report every failed cell, then fail
+                print(f"build: {name} FAILED: {error}", file=sys.stderr, flush=True)
+                failed += 1
+    if failed:
+        print(f"build: {failed} of {len(cells)} cells failed", file=sys.stderr)
+        return 1
+    print(f"build: {len(cells)} cells written to {args.out}/gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

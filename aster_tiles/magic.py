@@ -1,0 +1,164 @@
+"""Magic Tcl writer and layout reader"""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from aster_tiles.params import GRID_UM
+
+Rect = tuple[int, int, int, int]
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root)
+
+
+def magicrc() -> Path:
+    path = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+    if not path.is_file():
+        raise FileNotFoundError(f"Magic start-up file for sky130A not found at {path}")
+    return path
+
+
+def um(units: int) -> str:
+    """Internal units (5 nm) as a micron string."""
+    return f"{units * GRID_UM:.3f}"
+
+
+def to_units(value_um: float) -> int:
+    return round(value_um / GRID_UM)
+
+
+class Tcl:
+    """Collects Magic commands; coordinates are internal units of 5 nm."""
+
+    def __init__(self, title: str):
+        self.lines = [f"# {title}"]
+
+    def comment(self, text: str) -> None:
+        self.lines.append("")
+        self.lines.append(f"# {text}")
+
+    def raw(self, line: str) -> None:
+        self.lines.append(line)
+
+    def box(self, rect: Rect) -> None:
+        x1, y1, x2, y2 = rect
+        self.lines.append(f"box values {x1} {y1} {x2} {y2}")
+
+    def paint(self, layer: str, rect: Rect) -> None:
+        self.box(rect)
+        self.lines.append(f"paint {layer}")
+
+    def label(self, name: str, layer: str, rect: Rect) -> None:
+        self.box(rect)
+        self.lines.append(f"label {name} c {layer}")
+
+    def text(self) -> str:
+        return "\n".join(self.lines) + "\n"
+
+
+def run_magic(script: Path, workdir: Path, log: Path) -> None:
+    """Run one batch Magic script; any Tcl error or missing tool fails."""
+    if shutil.which("magic") is None:
+        raise RuntimeError("magic is not on PATH")
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script.resolve())]
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=workdir, stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, timeout=900)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "ASTER_DONE" not in text:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise RuntimeError(f"magic failed on {script} (exit {result.returncode}):\n{tail}")
+
+
+def read_mag(path: Path) -> tuple[dict[str, list[Rect]], int]:
+    """Rectangles by layer from a .mag file, in internal units; returns (layers, magscale divisor)."""
+    layers: dict[str, list[Rect]] = {}
+    current = None
+    scale = None
+    ended = False
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "magscale":
+                scale = (int(words[1]), int(words[2]))
+            elif words[0] == "<<" and words[-1] == ">>":
+                current = words[1]
+                if current == "end":
+                    ended = True
+                    break
+            elif words[0] == "rect" and current is not None:
+                if len(words) != 5:
+                    raise ValueError(f"{path}:{number}: garbled rect line")
+                layers.setdefault(current, []).append(tuple(int(w) for w in words[1:]))
+    if not ended:
+        raise ValueError(f"{path}: no '<< end >>' line, the file is cut short")
+    if scale != (1, 2):
+        raise ValueError(f"{path}: magscale {scale} where 1 2 (5 nm units) is expected")
+    return layers, 2
+
+
+def touching(a: Rect, b: Rect) -> bool:
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def merge(rects: list[Rect]) -> list[Rect]:
+    """Bounding boxes of the connected groups of touching rectangles."""
+    groups: list[list[Rect]] = []
+    for rect in rects:
+        joined = [g for g in groups if any(touching(rect, r) for r in g)]
+        merged = [rect]
+        for group in joined:
+            merged.extend(group)
+            groups.remove(group)
+        groups.append(merged)
+    boxes = []
+    for group in groups:
+        boxes.append((min(r[0] for r in group), min(r[1] for r in group),
+                      max(r[2] for r in group), max(r[3] for r in group)))
+    return sorted(boxes)
+
+
+@dataclass(frozen=True)
+class DeviceView:
+    """A generated device subcell as the router sees it."""
+
+    name: str
+    bbox: Rect
+    diff: Rect
+    strips: tuple[Rect, ...]
+    gates: tuple[Rect, ...]
+
+
+def read_device(mag: Path, bbox_file: Path) -> DeviceView:
+    """Terminal metal and bounding box of a generated device, read back from Magic's files."""
+    layers, _ = read_mag(mag)
+    words = bbox_file.read_text().split()
+    if len(words) != 4:
+        raise ValueError(f"{bbox_file}: expected four numbers, got {words}")
+    bbox = tuple(int(w) for w in words)
+    diff_rects = [r for key in ("ndiff", "pdiff") for r in layers.get(key, [])]
+    gate_rects = [r for key in ("nmos", "pmos", "nmoslvt", "pmoslvt") for r in layers.get(key, [])]
+    if not diff_rects or not gate_rects:
+        raise ValueError(f"{mag}: no diffusion or gate found")
+    active = merge(diff_rects + gate_rects)
+    if len(active) != 1:
+        raise ValueError(f"{mag}: {len(active)} active areas where one is expected")
+    diff = active[0]
+    metal = merge(layers.get("metal1", []))
+    strips = tuple(sorted((m for m in metal if m[1] < diff[3] and m[3] > diff[1]), key=lambda r: r[0]))
+    gates = tuple(sorted((m for m in metal if m[1] >= diff[3]), key=lambda r: r[0]))
+    if len(strips) < 2 or not gates:
+        raise ValueError(f"{mag}: {len(strips)} diffusion strips and {len(gates)} gate pads")
+    stray = [m for m in metal if m not in strips and m not in gates]
+    if stray:
+        raise ValueError(f"{mag}: metal1 below the diffusion, gate contacts are expected on top only")
+    return DeviceView(mag.stem, bbox, diff, strips, gates)

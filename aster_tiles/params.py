@@ -1,0 +1,185 @@
+"""Parameter objects"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field, asdict
+
+KIT = "sky130A"
+GRID_UM = 0.005
+
+# Shortest gate the generator takes. The kit allows 0.15 um on most 1.8 V devices, but below
+# 0.35 um its generator staggers the gate contacts between the top and bottom of the fingers,
+# which leaves no free side for the source and drain straps.
+GENERATOR_MIN_L = 0.35
+
+DEVICES = {
+    "nfet_01v8": {"polarity": "n", "kit_min_l": 0.15, "min_w": 0.42},
+    "nfet_01v8_lvt": {"polarity": "n", "kit_min_l": 0.15, "min_w": 0.42},
+    "pfet_01v8": {"polarity": "p", "kit_min_l": 0.15, "min_w": 0.42},
+    "pfet_01v8_lvt": {"polarity": "p", "kit_min_l": 0.35, "min_w": 0.42},
+}
+
+MAX_L = 4.0
+MAX_W = 8.0
+MAX_UNIT_FINGERS = 8
+MAX_MIRROR_UNITS = 32
+
+
+class ParamError(ValueError):
+    """A parameter outside what the generator can build."""
+
+    def __init__(self, field_name: str, message: str):
+        super().__init__(f"{field_name}: {message}")
+        self.field = field_name
+
+
+def on_grid(value: float) -> bool:
+    steps = round(value / GRID_UM)
+    return abs(steps * GRID_UM - value) < 1e-9
+
+
+def check_kit(kit: str) -> None:
+    if kit != KIT:
+        raise ParamError("kit", f"unknown kit '{kit}', only {KIT} is installed")
+
+
+def check_size(name: str, value: float, low: float, high: float, reason: str) -> None:
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ParamError(name, f"{value!r} is not a number")
+    if not on_grid(value):
+        raise ParamError(name, f"{value} um is off the {GRID_UM * 1000:.0f} nm grid")
+    if value < low - 1e-9:
+        raise ParamError(name, f"{value} um is below {low} um, {reason}")
+    if value > high + 1e-9:
+        raise ParamError(name, f"{value} um is above {high} um, the largest the generator draws")
+
+
+def check_count(name: str, value: int, low: int, high: int) -> None:
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise ParamError(name, f"{value!r} is not a whole number")
+    if value < low or value > high:
+        raise ParamError(name, f"{value} is outside {low} to {high}")
+
+
+def device_info(device: str) -> dict:
+    name = device.removeprefix("sky130_fd_pr__")
+    if name not in DEVICES:
+        known = ", ".join(sorted(DEVICES))
+        raise ParamError("device", f"unknown device '{device}', known: {known}")
+    return DEVICES[name]
+
+
+def check_device(device: str, w: float, l: float) -> dict:
+    info = device_info(device)
+    min_l = max(info["kit_min_l"], GENERATOR_MIN_L)
+    check_size("l", l, min_l, MAX_L, f"the shortest gate of {device} in this generator")
+    check_size("w", w, info["min_w"], MAX_W, f"the narrowest finger of {device}")
+    return info
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """Closed tap ring: p+ in the substrate or n+ in an n-well."""
+
+    tap: str = "p"
+    width: float = 0.5
+    clearance: float = 1.0
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        if self.tap not in ("p", "n"):
+            raise ParamError("tap", f"unknown tap '{self.tap}', use 'p' (substrate) or 'n' (n-well)")
+        check_size("width", self.width, 0.45, 2.0, "the narrowest ring that holds a contact row")
+        check_size("clearance", self.clearance, 0.5, 5.0, "the least space inside the ring")
+
+
+def ring_for(polarity: str, ring: GuardRing | None) -> GuardRing:
+    tap = "p" if polarity == "n" else "n"
+    if ring is None:
+        return GuardRing(tap=tap)
+    if ring.tap != tap:
+        raise ParamError("ring", f"{polarity} devices need a {tap} ring, not a {ring.tap} ring")
+    return ring
+
+
+@dataclass(frozen=True)
+class DiffPair:
+    """Cross-quad differential pair (AB/BA) inside a ring of dummy units."""
+
+    device: str = "nfet_01v8"
+    w: float = 1.0
+    l: float = 0.5
+    fingers: int = 2
+    dummy_ring: int = 1
+    ring: GuardRing | None = None
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        info = check_device(self.device, self.w, self.l)
+        check_count("fingers", self.fingers, 2, MAX_UNIT_FINGERS)
+        if self.fingers % 2:
+            # Even counts put source strips at both ends of every unit, so A and B see the same
+            # drain surroundings in both orientations of the quad.
+            raise ParamError("fingers", f"{self.fingers} is odd, the cross-quad unit needs an even count")
+        check_count("dummy_ring", self.dummy_ring, 1, 2)
+        object.__setattr__(self, "ring", ring_for(info["polarity"], self.ring))
+
+    @property
+    def polarity(self) -> str:
+        return device_info(self.device)["polarity"]
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """Interdigitated current mirror, ratio 1:M, dummy fingers at both ends."""
+
+    device: str = "nfet_01v8"
+    w: float = 1.0
+    l: float = 1.0
+    fingers: int = 2
+    ratio: int = 1
+    end_dummies: int = 1
+    ring: GuardRing | None = None
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        info = check_device(self.device, self.w, self.l)
+        check_count("fingers", self.fingers, 1, MAX_MIRROR_UNITS)
+        check_count("ratio", self.ratio, 1, MAX_MIRROR_UNITS)
+        check_count("end_dummies", self.end_dummies, 1, 4)
+        units = self.fingers * (1 + self.ratio)
+        if units > MAX_MIRROR_UNITS:
+            raise ParamError(
+                "fingers",
+                f"{self.fingers} fingers at 1:{self.ratio} make {units} units, more than the {MAX_MIRROR_UNITS} of one row",
+            )
+        if self.fingers % 2 and self.ratio % 2:
+            raise ParamError(
+                "ratio",
+                f"1:{self.ratio} with {self.fingers} reference fingers gives two odd groups, whose centroids cannot coincide",
+            )
+        object.__setattr__(self, "ring", ring_for(info["polarity"], self.ring))
+
+    @property
+    def polarity(self) -> str:
+        return device_info(self.device)["polarity"]
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+@dataclass(frozen=True)
+class RingCell:
+    """A guard ring around one small device of its kind, the ring's test cell."""
+
+    ring: GuardRing = field(default_factory=GuardRing)
+
+    @property
+    def device(self) -> str:
+        return "nfet_01v8" if self.ring.tap == "p" else "pfet_01v8"

@@ -1,0 +1,82 @@
+"""Placement patterns"""
+
+from __future__ import annotations
+
+from fractions import Fraction
+
+DUMMY = "dummy"
+
+
+def cross_quad(dummy_ring: int = 1) -> list[list[str]]:
+    """AB/BA core inside full rings of dummy units; rows listed bottom to top."""
+    core = [["A", "B"], ["B", "A"]]
+    size = 2 + 2 * dummy_ring
+    grid = [[DUMMY] * size for _ in range(size)]
+    for row in range(2):
+        for col in range(2):
+            grid[row + dummy_ring][col + dummy_ring] = core[row][col]
+    return grid
+
+
+def spread(count_a: int, count_b: int, name_a: str, name_b: str) -> list[str]:
+    """Interleave two groups as evenly as their counts allow."""
+    total = count_a + count_b
+    order = []
+    placed_a = 0
+    for index in range(total):
+        # Place A where its running share falls behind its overall share
+        if placed_a < count_a and Fraction(placed_a, 1) < Fraction((index + 1) * count_a, total) - Fraction(1, 2) + Fraction(1, 2 * total):
+            order.append(name_a)
+            placed_a += 1
+        else:
+            order.append(name_b)
+    return order
+
+
+def interdigitate(fingers: int, ratio: int, end_dummies: int) -> list[str]:
+    """Reference R and output O fingers in a mirror-symmetric row with end dummies."""
+    count_r = fingers
+    count_o = fingers * ratio
+    if count_r % 2 and count_o % 2:
+        raise ValueError(f"groups of {count_r} and {count_o} cannot share a centroid")
+    middle = []
+    if count_r % 2:
+        middle = ["R"]
+    elif count_o % 2:
+        middle = ["O"]
+    half = spread(count_r // 2, count_o // 2, "R", "O")
+    row = half + middle + half[::-1]
+    return [DUMMY] * end_dummies + row + [DUMMY] * end_dummies
+
+
+def centroid(grid: list[list[str]], name: str) -> tuple[Fraction, Fraction]:
+    """Mean column and row of every unit of one group."""
+    points = [(col, row) for row, line in enumerate(grid) for col, unit in enumerate(line) if unit == name]
+    if not points:
+        raise ValueError(f"no unit named {name}")
+    count = len(points)
+    return (Fraction(sum(p[0] for p in points), count), Fraction(sum(p[1] for p in points), count))
+
+
+def dummy_ring_complete(grid: list[list[str]], depth: int = 1) -> bool:
+    """True when the outer `depth` rows and columns hold only dummies."""
+    rows = len(grid)
+    cols = len(grid[0])
+    for row in range(rows):
+        for col in range(cols):
+            edge = row < depth or col < depth or row >= rows - depth or col >= cols - depth
+            if edge and grid[row][col] != DUMMY:
+                return False
+    return True
+
+
+def worst_centroid_offset(grid: list[list[str]], names: list[str]) -> Fraction:
+    """Largest distance, in grid steps along either axis, of a group centroid from the array centre."""
+    rows = len(grid)
+    cols = len(grid[0])
+    centre = (Fraction(cols - 1, 2), Fraction(rows - 1, 2))
+    worst = Fraction(0)
+    for name in names:
+        x, y = centroid(grid, name)
+        worst = max(worst, abs(x - centre[0]), abs(y - centre[1]))
+    return worst

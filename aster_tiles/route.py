@@ -1,0 +1,181 @@
+"""Channel router"""
+
+from __future__ import annotations
+
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from aster_tiles.magic import DeviceView, Rect
+
+# Sizes in internal units of 5 nm
+VIA1 = 52
+VIA2 = 56
+TRUNK = 60
+TRACK = 100
+STUB_END = 30
+SPINE = 80
+SPINE_PITCH = 140
+COLUMN_GAP = 100
+CHANNEL_MARGIN = 60
+TRUNK_OVERHANG = 60
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One device instance: its gate, source and drain nets."""
+
+    gate: str
+    source: str
+    drain: str
+
+
+@dataclass
+class Shape:
+    layer: str
+    rect: Rect
+    net: str
+
+
+@dataclass
+class Routed:
+    """Everything the top cell draws besides the ring."""
+
+    instances: list[tuple[str, int, int]] = field(default_factory=list)
+    shapes: list[Shape] = field(default_factory=list)
+    labels: list[tuple[str, str, Rect]] = field(default_factory=list)
+    spines: dict[str, Rect] = field(default_factory=dict)
+    channels: list[tuple[int, int]] = field(default_factory=list)
+    extent: Rect = (0, 0, 0, 0)
+
+    def wire_length(self, net: str) -> int:
+        """Drawn centre-line length of a net's trunks, spines and stubs, in internal units."""
+        total = 0
+        for shape in self.shapes:
+            if shape.net == net and shape.layer in ("metal1", "metal2", "metal3"):
+                x1, y1, x2, y2 = shape.rect
+                total += max(x2 - x1, y2 - y1)
+        return total
+
+    def via_count(self, net: str) -> int:
+        return sum(1 for s in self.shapes if s.net == net and s.layer.startswith("via"))
+
+
+def shift(rect: Rect, dx: int, dy: int) -> Rect:
+    return (rect[0] + dx, rect[1] + dy, rect[2] + dx, rect[3] + dy)
+
+
+def centred(x: int, y: int, width: int, height: int) -> Rect:
+    return (x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
+def row_nets(row: list[Unit | None]) -> tuple[list[str], list[str]]:
+    """Gate nets and source/drain nets of one row, in first-seen order."""
+    gates: list[str] = []
+    strips: list[str] = []
+    for unit in row:
+        if unit is None:
+            continue
+        if unit.gate not in gates:
+            gates.append(unit.gate)
+        for net in (unit.source, unit.drain):
+            if net not in strips:
+                strips.append(net)
+    return gates, strips
+
+
+def strip_nets(unit: Unit, count: int) -> list[str]:
+    """Alternate source and drain along the strips, source first."""
+    return [unit.source if index % 2 == 0 else unit.drain for index in range(count)]
+
+
+def route_array(device: DeviceView, grid: list[list[Unit | None]], net_order: list[str],
+                origin: tuple[int, int] = (0, 0)) -> Routed:
+    """Place units on a pitch grid (rows bottom to top) and draw trunks, stubs and spines."""
+    routed = Routed()
+    bx1, by1, bx2, by2 = device.bbox
+    width = bx2 - bx1
+    height = by2 - by1
+    pitch = width + COLUMN_GAP
+    columns = max(len(row) for row in grid)
+    x_left = origin[0] + TRUNK_OVERHANG
+    y = origin[1]
+
+    # Allocate channel tracks: gate nets of the row below, a spare track, strip nets of the row above
+    tracks: dict[tuple[int, str], int] = {}
+    row_base: list[int] = []
+    for channel in range(len(grid) + 1):
+        below = row_nets(grid[channel - 1])[0] if channel > 0 else []
+        above = row_nets(grid[channel])[1] if channel < len(grid) else []
+        names = [("gate", net) for net in below]
+        if below and above:
+            names.append(("spare", ""))
+        names += [("strip", net) for net in above]
+        channel_start = y
+        y += CHANNEL_MARGIN
+        for kind, net in names:
+            centre = y + TRACK // 2
+            if kind == "gate":
+                tracks[(channel, "g:" + net)] = centre
+            elif kind == "strip":
+                tracks[(channel, "s:" + net)] = centre
+            y += TRACK
+        y += CHANNEL_MARGIN
+        routed.channels.append((channel_start, y))
+        if channel < len(grid):
+            row_base.append(y)
+            y += height
+    y_top = y
+
+    array_right = x_left + columns * pitch - COLUMN_GAP
+    spine_x = {net: array_right + TRUNK_OVERHANG + SPINE_PITCH // 2 + index * SPINE_PITCH
+               for index, net in enumerate(net_order)}
+    trunk_x1 = origin[0]
+    trunk_x2 = max(spine_x.values()) + SPINE // 2 + TRUNK_OVERHANG
+
+    def add(layer: str, rect: Rect, net: str) -> None:
+        routed.shapes.append(Shape(layer, rect, net))
+
+    # Place units and draw their stubs
+    for row_index, row in enumerate(grid):
+        for col_index, unit in enumerate(row):
+            if unit is None:
+                continue
+            ox = x_left + col_index * pitch - bx1
+            oy = row_base[row_index] - by1
+            routed.instances.append((f"u{row_index}_{col_index}", ox, oy))
+            for strip, net in zip(device.strips, strip_nets(unit, len(device.strips))):
+                sx1, sy1, sx2, sy2 = shift(strip, ox, oy)
+                cx = (sx1 + sx2) // 2
+                ty = tracks[(row_index, "s:" + net)]
+                add("metal1", (cx - VIA1 // 2, ty - VIA1 // 2 - STUB_END, cx + VIA1 // 2, sy1 + (sy2 - sy1) // 2), net)
+                add("via1", centred(cx, ty, VIA1, VIA1), net)
+            pads = [shift(g, ox, oy) for g in device.gates]
+            strap = (pads[0][0], min(p[1] for p in pads), pads[-1][2], max(p[3] for p in pads))
+            add("metal1", strap, unit.gate)
+            middle = pads[len(pads) // 2]
+            gx = (middle[0] + middle[2]) // 2
+            ty = tracks[(row_index + 1, "g:" + unit.gate)]
+            add("metal1", (gx - VIA1 // 2, strap[1], gx + VIA1 // 2, ty + VIA1 // 2 + STUB_END), unit.gate)
+            add("via1", centred(gx, ty, VIA1, VIA1), unit.gate)
+
+    # Draw trunks at full width and drop them onto their spines
+    used: dict[str, list[int]] = defaultdict(list)
+    for (channel, key), ty in sorted(tracks.items(), key=lambda item: item[1]):
+        net = key[2:]
+        used[net].append(ty)
+        add("metal2", (trunk_x1, ty - TRUNK // 2, trunk_x2, ty + TRUNK // 2), net)
+        add("via2", centred(spine_x[net], ty, VIA2, VIA2), net)
+
+    # Draw spines over one common span so that matched nets get equal lengths
+    all_tracks = [ty for ys in used.values() for ty in ys]
+    span = (min(all_tracks) - TRUNK // 2 - 20, max(all_tracks) + TRUNK // 2 + 20)
+    for net in net_order:
+        if net not in used:
+            continue
+        x = spine_x[net]
+        rect = (x - SPINE // 2, span[0], x + SPINE // 2, span[1])
+        add("metal3", rect, net)
+        routed.spines[net] = rect
+
+    routed.extent = (origin[0], origin[1], trunk_x2, y_top)
+    return routed

@@ -1,0 +1,435 @@
+# Parameter test grid of the primitives
+# Each kind spans the smallest and largest W, L, finger count, ratio and ring size that its
+# parameter object accepts. A ring point wraps one small device of its kind.
+
+[[cell]]
+name = "diffpair_n_01"
+kind = "diffpair"
+device = "nfet_01v8"
+w = 0.42
+l = 0.35
+fingers = 2
+dummy_ring = 1
+
+[[cell]]
+name = "diffpair_n_02"
+kind = "diffpair"
+device = "nfet_01v8"
+w = 8.0
+l = 0.35
+fingers = 2
+dummy_ring = 1
+
+[[cell]]
+name = "diffpair_n_03"
+kind = "diffpair"
+device = "nfet_01v8"
+w = 1.0
+l = 4.0
+fingers = 2
+dummy_ring = 1
+
+[[cell]]
+name = "diffpair_n_04"
+kind = "diffpair"
+device = "nfet_01v8"
+w = 1.0
+l = 0.5
+fingers = 8
+dummy_ring = 1
+
+[[cell]]
+name = "diffpair_n_05"
+kind = "diffpair"
+device = "nfet_01v8_lvt"
+w = 2.0
+l = 1.0
+fingers = 4
+dummy_ring = 2
+
+[[cell]]
+name = "diffpair_n_06"
+kind = "diffpair"
+device = "nfet_01v8"
+w = 8.0
+l = 4.0
+fingers = 8
+dummy_ring = 1
+
+[[cell]]
+name = "diffpair_n_07"
+kind = "diffpair"
+device = "nfet_01v8"
+w = 0.42
+l = 4.0
+fingers = 4
+dummy_ring = 1
+ring_width = 2.0
+ring_clearance = 5.0
+
+[[cell]]
+name = "diffpair_n_08"
+kind = "diffpair"
+device = "nfet_01v8_lvt"
+w = 4.0
+l = 0.35
+fingers = 6
+dummy_ring = 1
+ring_width = 0.45
+ring_clearance = 0.5
+
+[[cell]]
+name = "diffpair_p_01"
+kind = "diffpair"
+device = "pfet_01v8"
+w = 0.42
+l = 0.35
+fingers = 2
+dummy_ring = 1
+
+[[cell]]
+name = "diffpair_p_02"
+kind = "diffpair"
+device = "pfet_01v8"
+w = 8.0
+l = 0.35
+fingers = 2
+dummy_ring = 1
+
+[[cell]]
+name = "diffpair_p_03"
+kind = "diffpair"
+device = "pfet_01v8"
+w = 1.0
+l = 4.0
+fingers = 2
+dummy_ring = 1
+
+[[cell]]
+name = "diffpair_p_04"
+kind = "diffpair"
+device = "pfet_01v8"
+w = 1.0
+l = 0.5
+fingers = 8
+dummy_ring = 1
+
+[[cell]]
+name = "diffpair_p_05"
+kind = "diffpair"
+device = "pfet_01v8_lvt"
+w = 2.0
+l = 1.0
+fingers = 4
+dummy_ring = 2
+
+[[cell]]
+name = "diffpair_p_06"
+kind = "diffpair"
+device = "pfet_01v8"
+w = 8.0
+l = 4.0
+fingers = 8
+dummy_ring = 1
+
+[[cell]]
+name = "diffpair_p_07"
+kind = "diffpair"
+device = "pfet_01v8"
+w = 0.42
+l = 4.0
+fingers = 4
+dummy_ring = 1
+ring_width = 2.0
+ring_clearance = 5.0
+
+[[cell]]
+name = "diffpair_p_08"
+kind = "diffpair"
+device = "pfet_01v8_lvt"
+w = 4.0
+l = 0.35
+fingers = 6
+dummy_ring = 1
+ring_width = 0.45
+ring_clearance = 0.5
+
+[[cell]]
+name = "mirror_n_01"
+kind = "mirror"
+device = "nfet_01v8"
+w = 0.42
+l = 0.35
+fingers = 1
+ratio = 2
+end_dummies = 1
+
+[[cell]]
+name = "mirror_n_02"
+kind = "mirror"
+device = "nfet_01v8"
+w = 8.0
+l = 1.0
+fingers = 2
+ratio = 1
+end_dummies = 1
+
+[[cell]]
+name = "mirror_n_03"
+kind = "mirror"
+device = "nfet_01v8"
+w = 1.0
+l = 1.0
+fingers = 2
+ratio = 15
+end_dummies = 1
+
+[[cell]]
+name = "mirror_n_04"
+kind = "mirror"
+device = "nfet_01v8"
+w = 1.0
+l = 0.5
+fingers = 16
+ratio = 1
+end_dummies = 1
+
+[[cell]]
+name = "mirror_n_05"
+kind = "mirror"
+device = "nfet_01v8"
+w = 1.0
+l = 2.0
+fingers = 1
+ratio = 30
+end_dummies = 1
+
+[[cell]]
+name = "mirror_n_06"
+kind = "mirror"
+device = "nfet_01v8"
+w = 0.42
+l = 4.0
+fingers = 4
+ratio = 3
+end_dummies = 4
+
+[[cell]]
+name = "mirror_n_07"
+kind = "mirror"
+device = "nfet_01v8_lvt"
+w = 2.0
+l = 2.0
+fingers = 2
+ratio = 4
+end_dummies = 2
+ring_width = 0.45
+ring_clearance = 0.5
+
+[[cell]]
+name = "mirror_n_08"
+kind = "mirror"
+device = "nfet_01v8"
+w = 8.0
+l = 4.0
+fingers = 2
+ratio = 1
+end_dummies = 1
+ring_width = 2.0
+ring_clearance = 5.0
+
+[[cell]]
+name = "mirror_p_01"
+kind = "mirror"
+device = "pfet_01v8"
+w = 0.42
+l = 0.35
+fingers = 1
+ratio = 2
+end_dummies = 1
+
+[[cell]]
+name = "mirror_p_02"
+kind = "mirror"
+device = "pfet_01v8"
+w = 8.0
+l = 1.0
+fingers = 2
+ratio = 1
+end_dummies = 1
+
+[[cell]]
+name = "mirror_p_03"
+kind = "mirror"
+device = "pfet_01v8"
+w = 1.0
+l = 1.0
+fingers = 2
+ratio = 15
+end_dummies = 1
+
+[[cell]]
+name = "mirror_p_04"
+kind = "mirror"
+device = "pfet_01v8"
+w = 1.0
+l = 0.5
+fingers = 16
+ratio = 1
+end_dummies = 1
+
+[[cell]]
+name = "mirror_p_05"
+kind = "mirror"
+device = "pfet_01v8"
+w = 1.0
+l = 2.0
+fingers = 1
+ratio = 30
+end_dummies = 1
+
+[[cell]]
+name = "mirror_p_06"
+kind = "mirror"
+device = "pfet_01v8"
+w = 0.42
+l = 4.0
+fingers = 4
+ratio = 3
+end_dummies = 4
+
+[[cell]]
+name = "mirror_p_07"
+kind = "mirror"
+device = "pfet_01v8_lvt"
+w = 2.0
+l = 2.0
+fingers = 2
+ratio = 4
+end_dummies = 2
+ring_width = 0.45
+ring_clearance = 0.5
+
+[[cell]]
+name = "mirror_p_08"
+kind = "mirror"
+device = "pfet_01v8"
+w = 8.0
+l = 4.0
+fingers = 2
+ratio = 1
+end_dummies = 1
+ring_width = 2.0
+ring_clearance = 5.0
+
+[[cell]]
+name = "ring_p_01"
+kind = "guardring"
+tap = "p"
+width = 0.45
+clearance = 0.5
+
+[[cell]]
+name = "ring_p_02"
+kind = "guardring"
+tap = "p"
+width = 0.45
+clearance = 5.0
+
+[[cell]]
+name = "ring_p_03"
+kind = "guardring"
+tap = "p"
+width = 2.0
+clearance = 0.5
+
+[[cell]]
+name = "ring_p_04"
+kind = "guardring"
+tap = "p"
+width = 2.0
+clearance = 5.0
+
+[[cell]]
+name = "ring_p_05"
+kind = "guardring"
+tap = "p"
+width = 1.0
+clearance = 1.0
+
+[[cell]]
+name = "ring_p_06"
+kind = "guardring"
+tap = "p"
+width = 0.5
+clearance = 2.0
+
+[[cell]]
+name = "ring_p_07"
+kind = "guardring"
+tap = "p"
+width = 0.8
+clearance = 0.7
+
+[[cell]]
+name = "ring_p_08"
+kind = "guardring"
+tap = "p"
+width = 1.5
+clearance = 3.0
+
+[[cell]]
+name = "ring_n_01"
+kind = "guardring"
+tap = "n"
+width = 0.45
+clearance = 0.5
+
+[[cell]]
+name = "ring_n_02"
+kind = "guardring"
+tap = "n"
+width = 0.45
+clearance = 5.0
+
+[[cell]]
+name = "ring_n_03"
+kind = "guardring"
+tap = "n"
+width = 2.0
+clearance = 0.5
+
+[[cell]]
+name = "ring_n_04"
+kind = "guardring"
+tap = "n"
+width = 2.0
+clearance = 5.0
+
+[[cell]]
+name = "ring_n_05"
+kind = "guardring"
+tap = "n"
+width = 1.0
+clearance = 1.0
+
+[[cell]]
+name = "ring_n_06"
+kind = "guardring"
+tap = "n"
+width = 0.5
+clearance = 2.0
+
+[[cell]]
+name = "ring_n_07"
+kind = "guardring"
+tap = "n"
+width = 0.8
+clearance = 0.7
+
+[[cell]]
+name = "ring_n_08"
+kind = "guardring"
+tap = "n"
+width = 1.5
+clearance = 3.0
