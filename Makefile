@@ -6,6 +6,7 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELL_FILES := tests/cases/grid.toml cells.toml
 CONFIGS := signoff/primitives.toml
+STAGE := scripts/stage
 
 .PHONY: all setup gds netlist lock signoff test clean
 
@@ -21,7 +22,7 @@ $(VENV)/.stamp: pyproject.toml
 
 # Build every cell's GDS and netlist under build/
 gds: setup
-	$(PY) -m aster_tiles.build gds $(CELL_FILES) --out build --jobs $(JOBS)
+	$(STAGE) gds $(PY) -m aster_tiles.build gds $(CELL_FILES) --out build --jobs $(JOBS)
 
 # Refresh the committed netlists from the generator
 netlist: setup
@@ -32,11 +33,11 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 signoff: gds
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do $(STAGE) signoff signoff run $$config || exit 1; done
 
 test: gds
-	$(PY) -m pytest -q
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	$(STAGE) pytest $(PY) -m pytest -q
+	@for config in $(CONFIGS); do $(STAGE) signoff signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
