@@ -1,0 +1,96 @@
+# aster-tiles
+
+aster-tiles is a Python library of SKY130 layout primitives and of the analog blocks built from
+them, for the front end of a capacitive MEMS accelerometer. The core block will be a
+switched-capacitor C2V stage whose two-stage amplifier is made of identical slices switched in
+parallel, so its supply current follows the full-scale range.
+
+Every cell starts as a Python parameter object. The object is validated when it is made, before any
+tool runs. The library then writes Magic Tcl that draws the devices with the kit's own generators,
+places them in a matched pattern, routes them, puts them in a guard ring, and writes GDS. The same
+object gives the SPICE netlist that LVS compares against.
+
+## Cells
+
+| cell | contents | ports |
+|---|---|---|
+| `diffpair` | cross-quad pair (AB/BA) inside one or two rings of dummy units and a guard ring | `ga gb da db s b` |
+| `mirror` | interdigitated mirror 1:M with the centroids of both sides on the row centre, dummy fingers at both ends, guard ring | `ref out s b` |
+| `guardring` | closed contacted tap ring, p+ in the substrate or n+ in an n-well, around one small device | `d g s b` |
+
+Port `b` is the guard ring, which is also the body of every device inside. Dummy devices have their
+gate, source and drain on `b`. Unit A of the pair has gate `ga` and drain `da`. In the mirror, `ref`
+is the gate of every finger and the drain of the reference fingers. n devices sit in a p+ ring, p
+devices in an n+ ring inside one n-well.
+
+## Building a cell
+
+You describe a cell by its parameter object and hand it to `build`, which writes the netlist and
+the GDS.
+
+```python
+import aster_tiles as at
+
+pair = at.DiffPair(device="pfet_01v8_lvt", w=5.0, l=1.0, fingers=4)
+gds = at.build("my_pair", pair, out="build")   # build/gds/my_pair.gds, build/netlist/my_pair.spice
+```
+
+A value the generator can't draw is refused with a `ParamError` that names the field:
+
+```python
+at.Mirror(fingers=1, ratio=3)
+# ParamError: ratio: 1:3 with 1 reference fingers gives two odd groups, whose centroids cannot coincide
+```
+
+The library's own cells are listed in `tests/cases/grid.toml` (the parameter test grid) and in
+`cells.toml` (the datasheet instances). `make gds` builds them all.
+
+### Parameter limits
+
+| object | field | range | note |
+|---|---|---|---|
+| `DiffPair`, `Mirror` | `device` | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt` | |
+| | `l` | 0.35 um to 4 um | the kit allows 0.15 um on most devices, but below 0.35 um its generator staggers the gate contacts |
+| | `w` | 0.42 um to 8 um a finger | |
+| `DiffPair` | `fingers` | 2 to 8 a unit, even | even counts put source strips at both ends of every unit |
+| | `dummy_ring` | 1 or 2 | rings of dummy units around the quad |
+| `Mirror` | `fingers` | 1 to 32 reference fingers | |
+| | `ratio` | 1 to 32 | fingers x (1 + ratio) is at most 32; odd fingers with an odd ratio are refused |
+| | `end_dummies` | 1 to 4 | at each end |
+| `GuardRing` | `tap` | `p` or `n` | must suit the devices inside |
+| | `width` | 0.45 um to 2 um | |
+| | `clearance` | 0.5 um to 5 um | |
+
+Every size must lie on the 5 nm grid, and `kit` must be `sky130A`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell with its views under `build/` and runs the sign-off |
+| `make test` | builds the cells, runs pytest and every `signoff run` |
+| `make netlist` | refreshes the committed netlists in `netlist/` from the generator |
+| `make lock` | copies the locked specification into `signoff/` |
+
+Each command sets itself up on a fresh machine: it creates `.venv` and installs the package. GDS and
+other build outputs are never committed.
+
+## Tools
+
+The project needs Magic, Netgen, KLayout and ngspice on `PATH`, the sky130A kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. `signoff run signoff/primitives.toml` judges DRC (the
+kit's KLayout deck and Magic's full rules), LVS with device sizes, extraction and the datasheet rows.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
+that failed stands in `signoff/pending`, the list of open items, which also holds every row, cell,
+view, fault and study of the specification that is not built yet.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `aster_tiles/` | parameter objects, Magic writer, placer, router and one module per cell |
+| `netlist/` | generated schematic netlists, committed with their generator |
+| `benches/` | ngspice testbenches of the datasheet rows |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | the design review table and the rules for blocks still to be built |
+| `tests/` | pytest, with `cases/` (own inputs) and `fixtures/` (files made by other tools) |
