@@ -19,17 +19,13 @@ def cross_quad(dummy_ring: int = 1) -> list[list[str]]:
 
 
 def spread(count_a: int, count_b: int, name_a: str, name_b: str) -> list[str]:
-    """Interleave two groups as evenly as their counts allow."""
+    """Interleave two groups as evenly as their counts allow (a Bresenham line)."""
     total = count_a + count_b
     order = []
-    placed_a = 0
     for index in range(total):
-        # Place A where its running share falls behind its overall share
-        if placed_a < count_a and Fraction(placed_a, 1) < Fraction((index + 1) * count_a, total) - Fraction(1, 2) + Fraction(1, 2 * total):
-            order.append(name_a)
-            placed_a += 1
-        else:
-            order.append(name_b)
+        # Take A where the rounded running share of A steps up
+        step = (2 * (index + 1) * count_a + total) // (2 * total) - (2 * index * count_a + total) // (2 * total)
+        order.append(name_a if step else name_b)
     return order
 
 
