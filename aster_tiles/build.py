@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 import time
 import tomllib
@@ -12,7 +13,7 @@ from pathlib import Path
 
 from aster_tiles.cells import diffpair, guardring, mirror
 from aster_tiles.cells.array import ArrayCell, build_layout
-from aster_tiles.params import DiffPair, GuardRing, Mirror, ParamError
+from aster_tiles.params import DiffPair, GuardRing, Mirror, ParamError, device_info
 
 GENERATOR = "aster_tiles/build.py"
 RING_KEYS = {"ring_width": "width", "ring_clearance": "clearance"}
@@ -27,20 +28,20 @@ def make_cell(entry: dict) -> ArrayCell:
     except KeyError as missing:
         raise ParamError(str(missing).strip("'"), "missing from a cell entry") from None
     ring_args = {RING_KEYS[k]: entry.pop(k) for k in list(entry) if k in RING_KEYS}
-    if kind == "guardring":
-        return guardring.make(name, GuardRing(**entry, **ring_args))
-    if kind not in ("diffpair", "mirror"):
+    if kind not in ("diffpair", "mirror", "guardring"):
         raise ParamError("kind", f"unknown cell kind '{kind}' in {name}")
-    builder = {"diffpair": (DiffPair, diffpair), "mirror": (Mirror, mirror)}[kind]
-    device = entry.get("device", "nfet_01v8")
-    polarity = "n" if "nfet" in device else "p"
-    if ring_args:
-        entry["ring"] = GuardRing(tap="p" if polarity == "n" else "n", **ring_args)
     try:
-        params = builder[0](**entry)
+        if kind == "guardring":
+            return guardring.make(name, GuardRing(**entry, **ring_args))
+        builder = {"diffpair": (DiffPair, diffpair), "mirror": (Mirror, mirror)}[kind]
+        if ring_args:
+            polarity = device_info(entry.get("device", "nfet_01v8"))["polarity"]
+            entry["ring"] = GuardRing(tap="p" if polarity == "n" else "n", **ring_args)
+        return builder[1].make(name, builder[0](**entry))
     except TypeError as error:
-        raise ParamError(name, str(error)) from None
-    return builder[1].make(name, params)
+        unknown = re.search(r"keyword argument '(\w+)'", str(error))
+        field_name = unknown.group(1) if unknown else name
+        raise ParamError(field_name, f"not a parameter of {kind} (cell {name})") from None
 
 
 def read_cells(paths: list[Path]) -> list[ArrayCell]:

@@ -77,6 +77,15 @@ def run_magic(script: Path, workdir: Path, log: Path) -> None:
         raise RuntimeError(f"magic failed on {script} (exit {result.returncode}):\n{tail}")
 
 
+def numbers(words: list[str], count: int, path: Path, line: int) -> list[int]:
+    if len(words) != count:
+        raise ValueError(f"{path}:{line}: expected {count} numbers, got {len(words)}")
+    try:
+        return [int(word) for word in words]
+    except ValueError:
+        raise ValueError(f"{path}:{line}: garbled number in {' '.join(words)}") from None
+
+
 def read_mag(path: Path) -> tuple[dict[str, list[Rect]], int]:
     """Rectangles by layer from a .mag file, in internal units; returns (layers, magscale divisor)."""
     layers: dict[str, list[Rect]] = {}
@@ -89,16 +98,14 @@ def read_mag(path: Path) -> tuple[dict[str, list[Rect]], int]:
             if not words:
                 continue
             if words[0] == "magscale":
-                scale = (int(words[1]), int(words[2]))
+                scale = tuple(numbers(words[1:], 2, path, number))
             elif words[0] == "<<" and words[-1] == ">>":
                 current = words[1]
                 if current == "end":
                     ended = True
                     break
             elif words[0] == "rect" and current is not None:
-                if len(words) != 5:
-                    raise ValueError(f"{path}:{number}: garbled rect line")
-                layers.setdefault(current, []).append(tuple(int(w) for w in words[1:]))
+                layers.setdefault(current, []).append(tuple(numbers(words[1:], 4, path, number)))
     if not ended:
         raise ValueError(f"{path}: no '<< end >>' line, the file is cut short")
     if scale != (1, 2):
@@ -141,10 +148,7 @@ class DeviceView:
 def read_device(mag: Path, bbox_file: Path) -> DeviceView:
     """Terminal metal and bounding box of a generated device, read back from Magic's files."""
     layers, _ = read_mag(mag)
-    words = bbox_file.read_text().split()
-    if len(words) != 4:
-        raise ValueError(f"{bbox_file}: expected four numbers, got {words}")
-    bbox = tuple(int(w) for w in words)
+    bbox = tuple(numbers(bbox_file.read_text().split(), 4, bbox_file, 1))
     diff_rects = [r for key in ("ndiff", "pdiff") for r in layers.get(key, [])]
     gate_rects = [r for key in ("nmos", "pmos", "nmoslvt", "pmoslvt") for r in layers.get(key, [])]
     if not diff_rects or not gate_rects:

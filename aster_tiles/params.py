@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field, asdict
 
 KIT = "sky130A"
@@ -44,8 +45,8 @@ def check_kit(kit: str) -> None:
 
 
 def check_size(name: str, value: float, low: float, high: float, reason: str) -> None:
-    if not isinstance(value, (int, float)) or isinstance(value, bool):
-        raise ParamError(name, f"{value!r} is not a number")
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise ParamError(name, f"{value!r} is not a finite number")
     if not on_grid(value):
         raise ParamError(name, f"{value} um is off the {GRID_UM * 1000:.0f} nm grid")
     if value < low - 1e-9:
@@ -61,8 +62,14 @@ def check_count(name: str, value: int, low: int, high: int) -> None:
         raise ParamError(name, f"{value} is outside {low} to {high}")
 
 
+def short_device(device: str) -> str:
+    if not isinstance(device, str):
+        raise ParamError("device", f"{device!r} is not a device name")
+    return device.removeprefix("sky130_fd_pr__")
+
+
 def device_info(device: str) -> dict:
-    name = device.removeprefix("sky130_fd_pr__")
+    name = short_device(device)
     if name not in DEVICES:
         known = ", ".join(sorted(DEVICES))
         raise ParamError("device", f"unknown device '{device}', known: {known}")
@@ -118,6 +125,7 @@ class DiffPair:
     def __post_init__(self):
         check_kit(self.kit)
         info = check_device(self.device, self.w, self.l)
+        object.__setattr__(self, "device", short_device(self.device))
         check_count("fingers", self.fingers, 2, MAX_UNIT_FINGERS)
         if self.fingers % 2:
             # Even counts put source strips at both ends of every unit, so A and B see the same
@@ -150,6 +158,7 @@ class Mirror:
     def __post_init__(self):
         check_kit(self.kit)
         info = check_device(self.device, self.w, self.l)
+        object.__setattr__(self, "device", short_device(self.device))
         check_count("fingers", self.fingers, 1, MAX_MIRROR_UNITS)
         check_count("ratio", self.ratio, 1, MAX_MIRROR_UNITS)
         check_count("end_dummies", self.end_dummies, 1, 4)

@@ -2,13 +2,12 @@
 
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from aster_tiles.cells.guardring import LICON, NWELL_OVER_TAP, draw_ring
 from aster_tiles.magic import DeviceView, Rect, Tcl, read_device, run_magic, um
-from aster_tiles.params import GuardRing
+from aster_tiles.params import GuardRing, device_info
 from aster_tiles.route import (SPINE, STUB_END, TRUNK, VIA1, VIA2, Routed, Unit, centred,
                                route_array)
 
@@ -81,7 +80,7 @@ class ArrayCell:
                 if shape.layer == layer:
                     tcl.paint(layer, shape.rect)
 
-        polarity_well = view.name and self.device.startswith("pfet")
+        polarity_well = device_info(self.device)["polarity"] == "p"
         outer, sides = draw_ring(tcl, self.ring, routed.extent)
         if polarity_well:
             tcl.comment("Cover units and ring with one n-well")

@@ -1,0 +1,5 @@
+# Grid cut off inside a table
+
+[[cell]]
+name = "pair"
+kind = "diffpair

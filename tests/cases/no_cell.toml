@@ -1,0 +1,5 @@
+# Grid without cells
+
+[[cells]]
+name = "pair"
+kind = "diffpair"

@@ -1,0 +1,7 @@
+# Cell entry of an unknown kind
+
+[[cell]]
+name = "load"
+kind = "resistor"
+w = 1.0
+l = 0.5
