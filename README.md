@@ -42,6 +42,19 @@ at.Mirror(fingers=1, ratio=3)
 # ParamError: ratio: 1:3 with 1 reference fingers gives two odd groups, whose centroids cannot coincide
 ```
 
+### How a cell is drawn
+
+Each device unit is drawn once by the kit's generator (`sky130::sky130_fd_pr__*_draw` through
+`magic::gencell`) as a subcell, and every unit of the cell is an instance of it. The library reads
+the unit's bounding box and terminal metal back from the generated `.mag` file. Units stand on a
+pitch grid, row by row, with a routing channel below and above every row. In a channel, the
+gate straps of the row below rise on met1 to their met2 trunks, and the source and drain strips of
+the row above drop on met1 to theirs. Every trunk runs the full width of the array into a met3
+spine on the right, one spine a net, and every spine spans the same height, so the two nets of a
+matched pair get equal drawn length and equal via counts. A contacted tap strip runs along every
+channel and joins the ring at both ends, which keeps every diffusion within the latch-up distance
+of a tap. The ports are labels on the spines, and `b` is a label on the ring.
+
 The library's own cells are listed in `tests/cases/grid.toml` (the parameter test grid) and in
 `cells.toml` (the datasheet instances). `make gds` builds them all.
 
