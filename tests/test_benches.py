@@ -1,0 +1,143 @@
+"""Datasheet benches against hand calculations"""
+
+import math
+import os
+import re
+import statistics
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/primitives.toml"
+CORNER = "tt_1v80_27c"
+SAMPLES = 40
+CORES = min(4, os.cpu_count() or 1)
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+FIGURE = re.compile(r"^(\w+) = (.*)$")
+THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+
+def parse_log(path: Path, names: tuple[str, ...]) -> dict[str, float]:
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            pytest.fail(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}")
+        assert math.isfinite(value), f"{path}: {match.group(1)} = {value}"
+        figures[match.group(1)] = value
+    missing = [name for name in names if name not in figures]
+    assert not missing, f"{path}: no figure {', '.join(missing)}"
+    return figures
+
+
+def sample_number(log: Path) -> int:
+    found = re.search(r"_sample_(\d+)$", log.parent.name)
+    return int(found.group(1)) if found else 0
+
+
+@pytest.fixture(scope="module")
+def simulate(tmp_path_factory):
+    cache = {}
+
+    def run(bench: str, names: tuple[str, ...], samples: int = 0) -> list[dict[str, float]]:
+        if (bench, samples) in cache:
+            return cache[bench, samples]
+        out = tmp_path_factory.mktemp(bench)
+        command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--out", str(out),
+                   "-j", str(CORES)]
+        if samples:
+            command += ["--samples", str(samples)]
+        print("running:", " ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        print(result.stdout.strip())
+        assert result.returncode == 0, f"{bench} failed:\n{result.stdout}\n{result.stderr}"
+
+        logs = sorted((out / "spec" / bench).glob(f"{CORNER}*/run.log"), key=sample_number)
+        assert len(logs) == max(samples, 1), f"{bench}: {len(logs)} run logs under {out}"
+        cache[bench, samples] = [parse_log(log, names) for log in logs]
+        return cache[bench, samples]
+
+    return run
+
+
+def netlist_devices(cell: str) -> list[list[str]]:
+    lines = (ROOT / "netlist" / f"{cell}.spice").read_text().splitlines()
+    return [line.split() for line in lines if line.upper().startswith("X")]
+
+
+def device_area_um2(fields: list[str]) -> float:
+    sizes = {key.upper(): float(value) for key, value in
+             (field.split("=") for field in fields if "=" in field)}
+    return sizes["W"] * sizes["L"]
+
+
+def kit_parameter(name: str) -> float:
+    text = (MODELS / "continuous" / "models_global.spice").read_text()
+    found = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+    assert found, f"{name} not found in the kit's global model parameters"
+    return float(found.group(1))
+
+
+def test_mirror_ratio_from_finger_count(simulate):
+    # Count the fingers of each side
+    devices = netlist_devices("mirror_ds")
+    outputs = sum(1 for fields in devices if fields[1:3] == ["out", "ref"])
+    references = sum(1 for fields in devices if fields[1:3] == ["ref", "ref"])
+    print(f"mirror_ds: {references} reference and {outputs} output fingers")
+    assert (references, outputs) == (2, 8)
+
+    # Compare the simulated ratio with the finger ratio
+    error_pct = simulate("mirror_ratio", ("err_pct",))[0]["err_pct"]
+    ratio = 4 * (1 + error_pct / 100)
+    print(f"ratio {ratio:.4f} simulated, {outputs / references:.4f} from the fingers")
+
+    # Expect a small positive excess, because the output drain sits above the diode.
+    assert 0 < ratio / (outputs / references) - 1 < 0.10
+
+
+def test_diffpair_gm_from_bias_current(simulate):
+    # Work out the weak-inversion ceiling at 3 uA a side
+    drain_current = 6e-6 / 2
+
+    # Take n from the subthreshold slope of the lvt pfet with its body 0.6 V above the source.
+    slope_factor = 1.35
+    ceiling_us = 1e6 * drain_current / (slope_factor * THERMAL_VOLTAGE)
+
+    gm_us = simulate("diffpair_gm", ("gm_us",))[0]["gm_us"]
+    print(f"gm1 {gm_us:.2f} uS simulated, Id/(n Ut) = {ceiling_us:.2f} uS with n = {slope_factor}")
+
+    # The pair runs in moderate inversion, so gm1 lands at about 0.6 of the ceiling.
+    assert 0.45 < gm_us / ceiling_us < 0.80
+
+
+def test_diffpair_offset_from_matching_constant(simulate):
+    # Sum the gate area of side A
+    devices = netlist_devices("diffpair_ds")
+    side_area = sum(device_area_um2(fields) for fields in devices if fields[1:3] == ["da", "ga"])
+    print(f"diffpair_ds: {side_area:g} um2 of gate a side")
+    assert side_area == pytest.approx(40)
+
+    # Scale the kit's threshold matching to the pair
+    matching_mv_um = 1e3 * kit_parameter("sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt")
+    sigma_hand_mv = math.sqrt(2) * matching_mv_um / math.sqrt(side_area)
+    print(f"sw_mm_vth0 {matching_mv_um:.2f} mV um gives sigma {sigma_hand_mv:.3f} mV")
+
+    runs = simulate("diffpair_offset", ("vos_mv", "imbalance_na"), SAMPLES)
+    offsets = [run["vos_mv"] for run in runs]
+    sigma_mv = statistics.stdev(offsets)
+    print(f"{len(runs)} samples: mean {statistics.mean(offsets):.3f} mV, sigma {sigma_mv:.3f} mV")
+    assert 0.7 < sigma_mv / sigma_hand_mv < 1.3
+
+    # Check the sign from the zero-input imbalance, since gm1 moves Ida - Idb back to zero.
+    gm_us = simulate("diffpair_gm", ("gm_us",))[0]["gm_us"]
+    for number, run in enumerate(runs, start=1):
+        estimate_mv = run["imbalance_na"] / gm_us
+        if abs(estimate_mv) > 0.2:
+            assert run["vos_mv"] / estimate_mv == pytest.approx(1, abs=0.1), f"sample {number}"
+    print("every sample agrees in sign and size with imbalance / gm1")
