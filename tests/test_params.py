@@ -27,37 +27,23 @@ def accepted(factory, **values):
     return made
 
 
-# Gate length
+# Gate length and finger width
 
-@pytest.mark.parametrize("factory", ARRAYS, ids=lambda f: f.__name__)
-@pytest.mark.parametrize("device", DEVICE_NAMES)
-def test_shortest_gate(factory, device):
-    accepted(factory, device=device, l=0.35)
-    refused(factory, "l", device=device, l=0.345)
-    refused(factory, "l", device=device, l=0.15)
-
-
-@pytest.mark.parametrize("factory", ARRAYS, ids=lambda f: f.__name__)
-@pytest.mark.parametrize("device", DEVICE_NAMES)
-def test_longest_gate(factory, device):
-    accepted(factory, device=device, l=4.0)
-    refused(factory, "l", device=device, l=4.005)
-
-
-# Finger width
-
-@pytest.mark.parametrize("factory", ARRAYS, ids=lambda f: f.__name__)
-@pytest.mark.parametrize("device", DEVICE_NAMES)
-def test_narrowest_finger(factory, device):
-    accepted(factory, device=device, w=0.42)
-    refused(factory, "w", device=device, w=0.415)
+SIZE_LIMITS = [
+    pytest.param("l", 0.35, 0.345, id="shortest_gate"),
+    pytest.param("l", 0.35, 0.15, id="kit_shortest_gate"),
+    pytest.param("l", 4.0, 4.005, id="longest_gate"),
+    pytest.param("w", 0.42, 0.415, id="narrowest_finger"),
+    pytest.param("w", 8.0, 8.005, id="widest_finger"),
+]
 
 
 @pytest.mark.parametrize("factory", ARRAYS, ids=lambda f: f.__name__)
 @pytest.mark.parametrize("device", DEVICE_NAMES)
-def test_widest_finger(factory, device):
-    accepted(factory, device=device, w=8.0)
-    refused(factory, "w", device=device, w=8.005)
+@pytest.mark.parametrize("field, limit, past", SIZE_LIMITS)
+def test_size_limit(factory, device, field, limit, past):
+    accepted(factory, device=device, **{field: limit})
+    refused(factory, field, device=device, **{field: past})
 
 
 # Manufacturing grid
