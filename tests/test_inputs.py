@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from aster_tiles.build import read_cells
-from aster_tiles.magic import read_device, read_mag
+from aster_tiles.magic import read_device, read_mag, run_magic
 from aster_tiles.params import ParamError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -185,3 +185,21 @@ def test_build_list_refuses_missing_file(tmp_path):
     assert result.returncode != 0
     assert "absent.toml" in result.stderr
     assert "Traceback" not in result.stderr
+
+
+# Magic runs
+
+def test_magic_missing_from_path(tmp_path, monkeypatch):
+    script = tmp_path / "empty.tcl"
+    script.write_text("puts ASTER_DONE\nquit -noprompt\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RuntimeError, match="not on PATH"):
+        run_magic(script, tmp_path, tmp_path / "magic.log")
+
+
+def test_magic_script_error_fails(tmp_path):
+    script = tmp_path / "broken.tcl"
+    script.write_text("no_such_command 1 2 3\nputs ASTER_DONE\nquit -noprompt\n")
+    print("running magic on a script with an unknown command")
+    with pytest.raises(RuntimeError, match="magic failed"):
+        run_magic(script, tmp_path, tmp_path / "magic.log")
