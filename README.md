@@ -80,7 +80,7 @@ Every size must lie on the 5 nm grid, and `kit` must be `sky130A`.
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell with its views under `build/` and runs the sign-off |
+| `make` | builds the netlist and GDS of every cell under `build/` and runs the sign-off (LEF, symbol, Verilog-A and datasheet views are still open in `signoff/pending`) |
 | `make test` | builds the cells, runs pytest and every `signoff run` |
 | `make netlist` | refreshes the committed netlists in `netlist/` from the generator |
 | `make lock` | copies the locked specification into `signoff/` |
