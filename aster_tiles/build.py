@@ -13,7 +13,7 @@ from pathlib import Path
 
 from aster_tiles.cells import diffpair, guardring, mirror
 from aster_tiles.cells.array import ArrayCell, build_layout
-from aster_tiles.params import DiffPair, GuardRing, Mirror, ParamError, device_info
+from aster_tiles.params import DiffPair, GuardRing, Mirror, ParamError, device_info, tap_for
 
 GENERATOR = "aster_tiles/build.py"
 RING_KEYS = {"ring_width": "width", "ring_clearance": "clearance"}
@@ -36,7 +36,7 @@ def make_cell(entry: dict) -> ArrayCell:
         builder = {"diffpair": (DiffPair, diffpair), "mirror": (Mirror, mirror)}[kind]
         if ring_args:
             polarity = device_info(entry.get("device", "nfet_01v8"))["polarity"]
-            entry["ring"] = GuardRing(tap="p" if polarity == "n" else "n", **ring_args)
+            entry["ring"] = GuardRing(tap=tap_for(polarity), **ring_args)
         return builder[1].make(name, builder[0](**entry))
     except TypeError as error:
         unknown = re.search(r"keyword argument '(\w+)'", str(error))

@@ -25,11 +25,6 @@ def magicrc() -> Path:
     return path
 
 
-def um(units: int) -> str:
-    """Internal units (5 nm) as a micron string."""
-    return f"{units * GRID_UM:.3f}"
-
-
 def to_units(value_um: float) -> int:
     return round(value_um / GRID_UM)
 

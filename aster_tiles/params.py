@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field, asdict
+from dataclasses import dataclass, asdict
 
 KIT = "sky130A"
 GRID_UM = 0.005
@@ -101,8 +101,13 @@ class GuardRing:
         check_size("clearance", self.clearance, 0.5, 5.0, "the least space inside the ring")
 
 
+def tap_for(polarity: str) -> str:
+    """p+ ring for n devices, n+ ring in an n-well for p devices."""
+    return "p" if polarity == "n" else "n"
+
+
 def ring_for(polarity: str, ring: GuardRing | None) -> GuardRing:
-    tap = "p" if polarity == "n" else "n"
+    tap = tap_for(polarity)
     if ring is None:
         return GuardRing(tap=tap)
     if ring.tap != tap:
@@ -181,14 +186,3 @@ class Mirror:
 
     def as_dict(self) -> dict:
         return asdict(self)
-
-
-@dataclass(frozen=True)
-class RingCell:
-    """A guard ring around one small device of its kind, the ring's test cell."""
-
-    ring: GuardRing = field(default_factory=GuardRing)
-
-    @property
-    def device(self) -> str:
-        return "nfet_01v8" if self.ring.tap == "p" else "pfet_01v8"

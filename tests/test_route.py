@@ -258,7 +258,6 @@ def test_strips_land_on_their_net(name, cell, view):
 
 @pytest.mark.parametrize("name, cell, view", MIRRORS, ids=[case[0] for case in MIRRORS])
 def test_mirror_drain_strips(name, cell, view):
-    routed = cell.route(view)
     row = cell.grid[0]
     pattern = mirror.pattern(Mirror(**{key: value for key, value in cell.params.items() if key != "ring"}))
     for kind, unit in zip(pattern, row):

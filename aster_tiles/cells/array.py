@@ -5,11 +5,10 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from aster_tiles.cells.guardring import LICON, NWELL_OVER_TAP, draw_ring
-from aster_tiles.magic import DeviceView, Rect, Tcl, read_device, run_magic, um
+from aster_tiles.cells.guardring import LICON, NWELL_OVER_TAP, draw_ring, tap_layers
+from aster_tiles.magic import DeviceView, Tcl, read_device, run_magic
 from aster_tiles.params import GuardRing, device_info
-from aster_tiles.route import (SPINE, STUB_END, TRUNK, VIA1, VIA2, Routed, Unit, centred,
-                               route_array)
+from aster_tiles.route import VIA1, VIA2, Routed, Unit, centred, route_array
 
 KIT_PREFIX = "sky130_fd_pr__"
 TAP_STRIP = 82
@@ -88,7 +87,7 @@ class ArrayCell:
                                 outer[2] + NWELL_OVER_TAP, outer[3] + NWELL_OVER_TAP))
 
         tcl.comment("Tap strips along the channels keep every diffusion near a tap")
-        tap, contact = ("psd", "psc") if self.ring.tap == "p" else ("nsd", "nsc")
+        tap, contact = tap_layers(self.ring)
         for bottom, top in routed.channels:
             centre = (bottom + top) // 2
             strip = (outer[0], centre - TAP_STRIP // 2, outer[2], centre + TAP_STRIP // 2)

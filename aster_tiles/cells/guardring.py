@@ -9,6 +9,11 @@ LICON = 34
 NWELL_OVER_TAP = 36
 
 
+def tap_layers(ring: GuardRing) -> tuple[str, str]:
+    """Magic's tap and tap-contact layers for a ring."""
+    return ("psd", "psc") if ring.tap == "p" else ("nsd", "nsc")
+
+
 def ring_sides(outer: Rect, width: int) -> list[Rect]:
     x1, y1, x2, y2 = outer
     return [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
@@ -32,7 +37,7 @@ def draw_ring(tcl: Tcl, ring: GuardRing, content: Rect) -> tuple[Rect, list[Rect
     width = to_units(ring.width)
     outer, sides = ring_geometry(ring, content)
     band = (width - LICON) // 2
-    tap, contact = ("psd", "psc") if ring.tap == "p" else ("nsd", "nsc")
+    tap, contact = tap_layers(ring)
     tcl.comment(f"{'p+' if ring.tap == 'p' else 'n+'} tap ring")
     if ring.tap == "n":
         tcl.paint("nwell", inset(outer, -NWELL_OVER_TAP))
