@@ -29,6 +29,8 @@ class ArrayCell:
     body: str = "b"
     title: str = ""
     params: dict = field(default_factory=dict)
+    pattern: list[list[str]] = field(default_factory=list)
+    groups: dict[str, Unit] = field(default_factory=dict)
 
     @property
     def unit_name(self) -> str:

@@ -16,8 +16,9 @@ def pattern(params: DiffPair) -> list[list[str]]:
 
 def make(name: str, params: DiffPair) -> ArrayCell:
     units = {"A": Unit("ga", "s", "da"), "B": Unit("gb", "s", "db"), DUMMY: Unit("b", "b", "b")}
-    grid = [[units[kind] for kind in row] for row in pattern(params)]
+    names = pattern(params)
+    grid = [[units[kind] for kind in row] for row in names]
     return ArrayCell(name=name, device=params.device, w=params.w, l=params.l, nf=params.fingers,
                      grid=grid, ring=params.ring, ports=PORTS,
                      title=f"{params.device} cross-quad pair, {params.fingers} fingers a unit",
-                     params=params.as_dict())
+                     params=params.as_dict(), pattern=names, groups=units)

@@ -57,7 +57,8 @@ def make(name: str, ring: GuardRing):
     from aster_tiles.route import Unit
 
     device = "nfet_01v8" if ring.tap == "p" else "pfet_01v8"
-    return ArrayCell(name=name, device=device, w=1.0, l=0.5, nf=2, grid=[[Unit("g", "s", "d")]],
-                     ring=ring, ports=["d", "g", "s", "b"],
+    unit = Unit("g", "s", "d")
+    return ArrayCell(name=name, device=device, w=1.0, l=0.5, nf=2, grid=[[unit]],
+                     ring=ring, ports=["d", "g", "s", "b"], pattern=[["M"]], groups={"M": unit},
                      title=f"{'p+' if ring.tap == 'p' else 'n+'} guard ring around one {device}",
                      params={"ring": {"tap": ring.tap, "width": ring.width, "clearance": ring.clearance}})

@@ -16,8 +16,9 @@ def pattern(params: Mirror) -> list[str]:
 
 def make(name: str, params: Mirror) -> ArrayCell:
     units = {"R": Unit("ref", "s", "ref"), "O": Unit("ref", "s", "out"), DUMMY: Unit("b", "b", "b")}
-    row = [units[kind] for kind in pattern(params)]
+    names = pattern(params)
+    row = [units[kind] for kind in names]
     return ArrayCell(name=name, device=params.device, w=params.w, l=params.l, nf=1, grid=[row],
                      ring=params.ring, ports=PORTS,
                      title=f"{params.device} mirror 1:{params.ratio}, {params.fingers} reference fingers",
-                     params=params.as_dict())
+                     params=params.as_dict(), pattern=[names], groups=units)
