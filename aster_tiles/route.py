@@ -29,6 +29,14 @@ class Unit:
     drain: str
 
 
+@dataclass(frozen=True)
+class Plate:
+    """One capacitor unit: its top-plate (capm) and bottom-plate (met3) nets."""
+
+    top: str
+    bottom: str
+
+
 @dataclass
 class Shape:
     layer: str
