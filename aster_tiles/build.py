@@ -11,9 +11,9 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from aster_tiles.cells import diffpair, guardring, mirror
+from aster_tiles.cells import caparray, diffpair, guardring, mirror
 from aster_tiles.cells.array import ArrayCell, build_layout
-from aster_tiles.params import DiffPair, GuardRing, Mirror, ParamError, device_info, tap_for
+from aster_tiles.params import CapArray, DiffPair, GuardRing, Mirror, ParamError, device_info, tap_for
 
 GENERATOR = "aster_tiles/build.py"
 RING_KEYS = {"ring_width": "width", "ring_clearance": "clearance"}
@@ -28,14 +28,15 @@ def make_cell(entry: dict) -> ArrayCell:
     except KeyError as missing:
         raise ParamError(str(missing).strip("'"), "missing from a cell entry") from None
     ring_args = {RING_KEYS[k]: entry.pop(k) for k in list(entry) if k in RING_KEYS}
-    if kind not in ("diffpair", "mirror", "guardring"):
+    if kind not in ("diffpair", "mirror", "guardring", "caparray"):
         raise ParamError("kind", f"unknown cell kind '{kind}' in {name}")
     try:
         if kind == "guardring":
             return guardring.make(name, GuardRing(**entry, **ring_args))
-        builder = {"diffpair": (DiffPair, diffpair), "mirror": (Mirror, mirror)}[kind]
+        builder = {"diffpair": (DiffPair, diffpair), "mirror": (Mirror, mirror),
+                   "caparray": (CapArray, caparray)}[kind]
         if ring_args:
-            polarity = device_info(entry.get("device", "nfet_01v8"))["polarity"]
+            polarity = "n" if kind == "caparray" else device_info(entry.get("device", "nfet_01v8"))["polarity"]
             entry["ring"] = GuardRing(tap=tap_for(polarity), **ring_args)
         return builder[1].make(name, builder[0](**entry))
     except TypeError as error:

@@ -161,3 +161,16 @@ def read_device(mag: Path, bbox_file: Path) -> DeviceView:
     if stray:
         raise ValueError(f"{mag}: metal1 below the diffusion, gate contacts are expected on top only")
     return DeviceView(mag.stem, bbox, diff, strips, gates)
+
+
+def read_capacitor(mag: Path, bbox_file: Path) -> DeviceView:
+    """Plates of a generated MiM unit: the top-plate contact as gate, the bottom-plate via3 as strip."""
+    layers, _ = read_mag(mag)
+    bbox = tuple(numbers(bbox_file.read_text().split(), 4, bbox_file, 1))
+    plates = merge(layers.get("mimcap", []) + layers.get("mimcapcontact", []))
+    tops = merge(layers.get("mimcapcontact", []))
+    bottoms = merge(layers.get("via3", []))
+    if len(plates) != 1 or len(tops) != 1 or len(bottoms) != 1:
+        raise ValueError(f"{mag}: {len(plates)} MiM plates, {len(tops)} top contacts and "
+                         f"{len(bottoms)} bottom contacts where one of each is expected")
+    return DeviceView(mag.stem, bbox, plates[0], bottoms, tops)

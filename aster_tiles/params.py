@@ -186,3 +186,92 @@ class Mirror:
 
     def as_dict(self) -> dict:
         return asdict(self)
+
+
+# Plate sizes that the kit's cap_mim_m3_1 generator draws
+CAP_MIN = 2.0
+CAP_MAX = 30.0
+MAX_CAP_GROUPS = 8
+MAX_CAP_UNITS = 64
+MAX_CAP_COLUMNS = 16
+RESERVED_NETS = ("b", "dummy")
+
+
+def check_group_name(name) -> None:
+    if not isinstance(name, str) or not name.isidentifier() or not name.isascii() or name != name.lower():
+        raise ParamError("groups", f"{name!r} is not a lower-case name")
+    if name in RESERVED_NETS:
+        raise ParamError("groups", f"'{name}' is reserved for the ring and the dummies")
+
+
+def core_shape(total: int, columns: int, odd_group: bool) -> tuple[int, int]:
+    """Rows and columns of the unit core; an odd group needs a centre site."""
+    if columns == 0:
+        columns = math.ceil(math.sqrt(total))
+        if odd_group and columns % 2 == 0:
+            columns += 1
+    rows = math.ceil(total / columns)
+    if odd_group:
+        if columns % 2 == 0:
+            raise ParamError("columns", f"{columns} columns leave no centre site for the odd group")
+        if rows % 2 == 0:
+            rows += 1
+    return rows, columns
+
+
+@dataclass(frozen=True)
+class CapArray:
+    """MiM unit capacitors in named groups, common-centroid, inside a ring of dummy units."""
+
+    unit_w: float = 5.0
+    unit_l: float = 5.0
+    groups: tuple = (("a", 2), ("c", 2))
+    columns: int = 0
+    dummy_ring: int = 1
+    ring: GuardRing | None = None
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        for name in ("unit_w", "unit_l"):
+            value = getattr(self, name)
+            check_size(name, value, CAP_MIN, CAP_MAX, "the smallest plate of cap_mim_m3_1")
+            # Keep the size even in grid steps, because the generator centres the plate on the origin
+            if round(value / GRID_UM) % 2:
+                raise ParamError(name, f"{value} um is off the 10 nm plate grid of cap_mim_m3_1")
+        groups = self.groups.items() if isinstance(self.groups, dict) else self.groups
+        try:
+            groups = tuple((name, count) for name, count in groups)
+        except (TypeError, ValueError):
+            raise ParamError("groups", f"{self.groups!r} is not a list of names with unit counts") from None
+        if not 2 <= len(groups) <= MAX_CAP_GROUPS:
+            raise ParamError("groups", f"{len(groups)} groups, use 2 to {MAX_CAP_GROUPS}")
+        names = [name for name, _ in groups]
+        for name, count in groups:
+            check_group_name(name)
+            check_count(f"groups.{name}", count, 1, MAX_CAP_UNITS)
+        if len(set(names)) != len(names):
+            raise ParamError("groups", "a group name is used twice")
+        total = sum(count for _, count in groups)
+        if total > MAX_CAP_UNITS:
+            raise ParamError("groups", f"{total} units, more than {MAX_CAP_UNITS}")
+        odd = [name for name, count in groups if count % 2]
+        if len(odd) > 1:
+            raise ParamError("groups", f"{', '.join(odd)} have odd counts; only one group can take the centre site")
+        check_count("columns", self.columns, 0, MAX_CAP_COLUMNS)
+        check_count("dummy_ring", self.dummy_ring, 1, 2)
+        object.__setattr__(self, "groups", groups)
+        rows, columns = core_shape(total, self.columns, bool(odd))
+        if rows > MAX_CAP_COLUMNS:
+            raise ParamError("columns", f"{columns} columns make {rows} rows, more than {MAX_CAP_COLUMNS}")
+        # Take a p+ substrate ring, as for n devices
+        object.__setattr__(self, "ring", ring_for("n", self.ring))
+
+    @property
+    def core(self) -> tuple[int, int]:
+        """Rows and columns of units inside the dummy ring."""
+        total = sum(count for _, count in self.groups)
+        return core_shape(total, self.columns, any(count % 2 for _, count in self.groups))
+
+    def as_dict(self) -> dict:
+        return asdict(self)

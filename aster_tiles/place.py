@@ -76,3 +76,42 @@ def worst_centroid_offset(grid: list[list[str]], names: list[str]) -> Fraction:
         x, y = centroid(grid, name)
         worst = max(worst, abs(x - centre[0]), abs(y - centre[1]))
     return worst
+
+
+def surround(core: list[list[str]], depth: int) -> list[list[str]]:
+    """Wrap a core in `depth` full rings of dummy units."""
+    columns = len(core[0]) + 2 * depth
+    grid = [[DUMMY] * columns for _ in range(depth)]
+    for line in core:
+        grid.append([DUMMY] * depth + list(line) + [DUMMY] * depth)
+    grid += [[DUMMY] * columns for _ in range(depth)]
+    return grid
+
+
+def common_centroid(groups: list[tuple[str, int]], rows: int, columns: int, depth: int) -> list[list[str]]:
+    """Deal groups onto point-symmetric site pairs so every centroid sits on the centre."""
+    sites = rows * columns
+    total = sum(count for _, count in groups)
+    if total > sites:
+        raise ValueError(f"{total} units do not fit {rows} x {columns} sites")
+    core = [[DUMMY] * columns for _ in range(rows)]
+
+    # Give the centre site to the odd group
+    odd = [name for name, count in groups if count % 2]
+    if len(odd) > 1 or (odd and sites % 2 == 0):
+        raise ValueError("odd groups cannot share the centre")
+    if odd:
+        core[rows // 2][columns // 2] = odd[0]
+    pairs = {name: count // 2 for name, count in groups}
+
+    # Walk the lower half row by row and deal each pair to the group furthest behind its share
+    half = [(row, col) for row in range(rows) for col in range(columns)
+            if row * columns + col < sites // 2]
+    wanted = sum(pairs.values())
+    dealt = {name: 0 for name in pairs}
+    for step, (row, col) in enumerate(half[:wanted]):
+        name = max(pairs, key=lambda n: Fraction((step + 1) * pairs[n], wanted) - dealt[n])
+        dealt[name] += 1
+        core[row][col] = name
+        core[rows - 1 - row][columns - 1 - col] = name
+    return surround(core, depth)

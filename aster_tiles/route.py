@@ -10,6 +10,7 @@ from aster_tiles.magic import DeviceView, Rect
 # Sizes in internal units of 5 nm
 VIA1 = 52
 VIA2 = 56
+VIA3 = 64
 TRUNK = 60
 TRACK = 100
 STUB_END = 30
@@ -36,6 +37,46 @@ class Plate:
     top: str
     bottom: str
 
+    # The router takes the top plate as a gate and the bottom plate as both strips
+    @property
+    def gate(self) -> str:
+        return self.top
+
+    @property
+    def source(self) -> str:
+        return self.bottom
+
+    @property
+    def drain(self) -> str:
+        return self.bottom
+
+
+@dataclass(frozen=True)
+class Stack:
+    """Stub layers of the strips and gates, and the vias that drop each stub onto its met2 trunk."""
+
+    strip: str = "metal1"
+    strip_vias: tuple[str, ...] = ("via1",)
+    gate: str = "metal1"
+    gate_vias: tuple[str, ...] = ("via1",)
+    width: int = VIA1
+    strap: bool = True
+    pad: tuple[str, int, int] | None = None
+    margin: int = CHANNEL_MARGIN
+    overhang: int = TRUNK_OVERHANG
+    column_gap: int = COLUMN_GAP
+
+
+MOS_STACK = Stack()
+
+# MiM plates need 1.2 um to any other met3 (capm.2b) and capm 1.34 um to it (capm.11), so channel
+# margins, column gaps and the spine offset grow to 1.3 um. A met3 pad meets the met3 area rule
+# where via3 lands on via2.
+CAP_STACK = Stack(strip="metal3", strip_vias=("via2",), gate="metal4", gate_vias=("via3", "via2"),
+                  width=80, strap=False, pad=("metal3", 120, 100), margin=260, overhang=260,
+                  column_gap=240)
+VIA_SIZE = {"via1": VIA1, "via2": VIA2, "via3": VIA3}
+
 
 @dataclass
 class Shape:
@@ -59,7 +100,7 @@ class Routed:
         """Drawn centre-line length of a net's trunks, spines and stubs, in internal units."""
         total = 0
         for shape in self.shapes:
-            if shape.net == net and shape.layer in ("metal1", "metal2", "metal3"):
+            if shape.net == net and shape.layer.startswith("metal"):
                 x1, y1, x2, y2 = shape.rect
                 total += max(x2 - x1, y2 - y1)
         return total
@@ -96,16 +137,16 @@ def strip_nets(unit: Unit, count: int) -> list[str]:
     return [unit.source if index % 2 == 0 else unit.drain for index in range(count)]
 
 
-def route_array(device: DeviceView, grid: list[list[Unit | None]], net_order: list[str],
-                origin: tuple[int, int] = (0, 0)) -> Routed:
+def route_array(device: DeviceView, grid: list[list[Unit | Plate | None]], net_order: list[str],
+                origin: tuple[int, int] = (0, 0), stack: Stack = MOS_STACK) -> Routed:
     """Place units on a pitch grid (rows bottom to top) and draw trunks, stubs and spines."""
     routed = Routed()
     bx1, by1, bx2, by2 = device.bbox
     width = bx2 - bx1
     height = by2 - by1
-    pitch = width + COLUMN_GAP
+    pitch = width + stack.column_gap
     columns = max(len(row) for row in grid)
-    x_left = origin[0] + TRUNK_OVERHANG
+    x_left = origin[0] + stack.overhang
     y = origin[1]
 
     # Allocate channel tracks: gate nets of the row below, a spare track, strip nets of the row above
@@ -119,7 +160,7 @@ def route_array(device: DeviceView, grid: list[list[Unit | None]], net_order: li
             names.append(("spare", ""))
         names += [("strip", net) for net in above]
         channel_start = y
-        y += CHANNEL_MARGIN
+        y += stack.margin
         for kind, net in names:
             centre = y + TRACK // 2
             if kind == "gate":
@@ -127,21 +168,29 @@ def route_array(device: DeviceView, grid: list[list[Unit | None]], net_order: li
             elif kind == "strip":
                 tracks[(channel, "s:" + net)] = centre
             y += TRACK
-        y += CHANNEL_MARGIN
+        y += stack.margin
         routed.channels.append((channel_start, y))
         if channel < len(grid):
             row_base.append(y)
             y += height
     y_top = y
 
-    array_right = x_left + columns * pitch - COLUMN_GAP
-    spine_x = {net: array_right + TRUNK_OVERHANG + SPINE_PITCH // 2 + index * SPINE_PITCH
+    array_right = x_left + columns * pitch - stack.column_gap
+    spine_x = {net: array_right + stack.overhang + SPINE_PITCH // 2 + index * SPINE_PITCH
                for index, net in enumerate(net_order)}
     trunk_x1 = origin[0]
     trunk_x2 = max(spine_x.values()) + SPINE // 2 + TRUNK_OVERHANG
 
     def add(layer: str, rect: Rect, net: str) -> None:
         routed.shapes.append(Shape(layer, rect, net))
+
+    def drop(x: int, y: int, vias: tuple[str, ...], net: str) -> None:
+        if stack.pad and len(vias) > 1:
+            add(stack.pad[0], centred(x, y, stack.pad[1], stack.pad[2]), net)
+        for via in vias:
+            add(via, centred(x, y, VIA_SIZE[via], VIA_SIZE[via]), net)
+
+    half = stack.width // 2
 
     # Place units and draw their stubs
     for row_index, row in enumerate(grid):
@@ -155,16 +204,17 @@ def route_array(device: DeviceView, grid: list[list[Unit | None]], net_order: li
                 sx1, sy1, sx2, sy2 = shift(strip, ox, oy)
                 cx = (sx1 + sx2) // 2
                 ty = tracks[(row_index, "s:" + net)]
-                add("metal1", (cx - VIA1 // 2, ty - VIA1 // 2 - STUB_END, cx + VIA1 // 2, sy1 + (sy2 - sy1) // 2), net)
-                add("via1", centred(cx, ty, VIA1, VIA1), net)
+                add(stack.strip, (cx - half, ty - half - STUB_END, cx + half, sy1 + (sy2 - sy1) // 2), net)
+                drop(cx, ty, stack.strip_vias, net)
             pads = [shift(g, ox, oy) for g in device.gates]
             strap = (pads[0][0], min(p[1] for p in pads), pads[-1][2], max(p[3] for p in pads))
-            add("metal1", strap, unit.gate)
+            if stack.strap:
+                add(stack.gate, strap, unit.gate)
             middle = pads[len(pads) // 2]
             gx = (middle[0] + middle[2]) // 2
             ty = tracks[(row_index + 1, "g:" + unit.gate)]
-            add("metal1", (gx - VIA1 // 2, strap[1], gx + VIA1 // 2, ty + VIA1 // 2 + STUB_END), unit.gate)
-            add("via1", centred(gx, ty, VIA1, VIA1), unit.gate)
+            add(stack.gate, (gx - half, strap[1], gx + half, ty + half + STUB_END), unit.gate)
+            drop(gx, ty, stack.gate_vias, unit.gate)
 
     # Draw trunks at full width and drop them onto their spines
     used: dict[str, list[int]] = defaultdict(list)

@@ -8,7 +8,7 @@ from pathlib import Path
 from aster_tiles.cells.guardring import LICON, NWELL_OVER_TAP, draw_ring, tap_layers
 from aster_tiles.magic import DeviceView, Tcl, read_device, run_magic
 from aster_tiles.params import GuardRing, device_info
-from aster_tiles.route import VIA1, VIA2, Routed, Unit, centred, route_array
+from aster_tiles.route import MOS_STACK, VIA1, VIA2, Routed, Unit, centred, route_array
 
 KIT_PREFIX = "sky130_fd_pr__"
 TAP_STRIP = 82
@@ -32,16 +32,32 @@ class ArrayCell:
     pattern: list[list[str]] = field(default_factory=list)
     groups: dict[str, Unit] = field(default_factory=dict)
 
+    stack = MOS_STACK
+    tap_strips = True
+
     @property
     def unit_name(self) -> str:
         size = f"w{self.w:g}_l{self.l:g}_nf{self.nf}".replace(".", "p")
         return f"{self.name}__{self.device}_{size}"
 
+    def generator_call(self) -> str:
+        return (f"magic::gencell_makecell sky130::{KIT_PREFIX}{self.device} "
+                f"w {self.w} l {self.l} nf {self.nf} m 1 guard 0 full_metal 1 topc 1 botc 0")
+
+    def in_well(self) -> bool:
+        return device_info(self.device)["polarity"] == "p"
+
+    def read_view(self, workdir: Path) -> DeviceView:
+        return read_device(workdir / f"{self.unit_name}.mag", workdir / f"{self.unit_name}.bbox")
+
+    def unit_line(self, index: int, unit: Unit) -> str:
+        return (f"XM{index} {unit.drain} {unit.gate} {unit.source} {self.body} "
+                f"{KIT_PREFIX}{self.device} L={self.l:g} W={self.w * self.nf:g} nf={self.nf}")
+
     def device_tcl(self) -> str:
         tcl = Tcl(f"{self.name} device unit")
         tcl.raw("drc off")
-        tcl.raw(f"set dev [magic::gencell_makecell sky130::{KIT_PREFIX}{self.device} "
-                f"w {self.w} l {self.l} nf {self.nf} m 1 guard 0 full_metal 1 topc 1 botc 0]")
+        tcl.raw(f"set dev [{self.generator_call()}]")
         tcl.raw(f"cellname rename $dev {self.unit_name}")
         tcl.raw(f"load {self.unit_name}")
         tcl.raw("snap internal")
@@ -59,7 +75,7 @@ class ArrayCell:
         return [p for p in self.ports if p != self.body] + [self.body]
 
     def route(self, view: DeviceView) -> Routed:
-        return route_array(view, self.grid, self.net_order())
+        return route_array(view, self.grid, self.net_order(), stack=self.stack)
 
     def top_tcl(self, view: DeviceView, gds_path: str) -> str:
         routed = self.route(view)
@@ -76,21 +92,22 @@ class ArrayCell:
             tcl.raw(f"identify {instance}")
 
         tcl.comment("Draw stubs, trunks, vias and spines")
-        for layer in ("metal1", "metal2", "metal3", "via1", "via2"):
+        for layer in ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"):
             for shape in routed.shapes:
                 if shape.layer == layer:
                     tcl.paint(layer, shape.rect)
 
-        polarity_well = device_info(self.device)["polarity"] == "p"
         outer, sides = draw_ring(tcl, self.ring, routed.extent)
-        if polarity_well:
+        if self.in_well():
             tcl.comment("Cover units and ring with one n-well")
             tcl.paint("nwell", (outer[0] - NWELL_OVER_TAP, outer[1] - NWELL_OVER_TAP,
                                 outer[2] + NWELL_OVER_TAP, outer[3] + NWELL_OVER_TAP))
 
-        tcl.comment("Tap strips along the channels keep every diffusion near a tap")
         tap, contact = tap_layers(self.ring)
-        for bottom, top in routed.channels:
+        channels = routed.channels if self.tap_strips else []
+        if channels:
+            tcl.comment("Tap strips along the channels keep every diffusion near a tap")
+        for bottom, top in channels:
             centre = (bottom + top) // 2
             strip = (outer[0], centre - TAP_STRIP // 2, outer[2], centre + TAP_STRIP // 2)
             tcl.paint(tap, strip)
@@ -138,8 +155,7 @@ class ArrayCell:
             for col_index, unit in enumerate(row):
                 if unit is None:
                     continue
-                lines.append(f"XM{count} {unit.drain} {unit.gate} {unit.source} {self.body} "
-                             f"{KIT_PREFIX}{self.device} L={self.l:g} W={self.w * self.nf:g} nf={self.nf}")
+                lines.append(self.unit_line(count, unit))
                 count += 1
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
@@ -149,9 +165,13 @@ def build_layout(cell: ArrayCell, workdir: Path, gds_path: Path) -> Routed:
     """Generate the device unit, read it back, and write the routed top cell as GDS."""
     workdir.mkdir(parents=True, exist_ok=True)
     gds_path.parent.mkdir(parents=True, exist_ok=True)
+
+    # Remove earlier views, because Magic would load and paint over a stale top cell
+    for stale in workdir.glob("*.mag"):
+        stale.unlink()
     (workdir / "device.tcl").write_text(cell.device_tcl())
     run_magic(workdir / "device.tcl", workdir, workdir / "device.log")
-    view = read_device(workdir / f"{cell.unit_name}.mag", workdir / f"{cell.unit_name}.bbox")
+    view = cell.read_view(workdir)
     (workdir / "top.tcl").write_text(cell.top_tcl(view, str(gds_path.resolve())))
     run_magic(workdir / "top.tcl", workdir, workdir / "top.log")
     return cell.route(view)

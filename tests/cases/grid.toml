@@ -433,3 +433,77 @@ kind = "guardring"
 tap = "n"
 width = 1.5
 clearance = 3.0
+
+# Capacitor arrays: smallest and largest plate, odd and ratioed groups, the most groups and units
+
+[[cell]]
+name = "caparray_01"
+kind = "caparray"
+unit_w = 2.0
+unit_l = 2.0
+groups = {a = 2, c = 2}
+
+[[cell]]
+name = "caparray_02"
+kind = "caparray"
+unit_w = 30.0
+unit_l = 30.0
+groups = {a = 2, c = 2}
+
+[[cell]]
+name = "caparray_03"
+kind = "caparray"
+unit_w = 30.0
+unit_l = 2.0
+groups = {a = 2, c = 2}
+columns = 1
+
+[[cell]]
+name = "caparray_04"
+kind = "caparray"
+unit_w = 4.0
+unit_l = 4.0
+groups = {unit = 1, scaled = 4}
+columns = 5
+
+[[cell]]
+name = "caparray_05"
+kind = "caparray"
+unit_w = 5.0
+unit_l = 5.0
+groups = {p = 4, q = 4, r = 4}
+columns = 4
+dummy_ring = 2
+
+[[cell]]
+name = "caparray_06"
+kind = "caparray"
+unit_w = 2.5
+unit_l = 2.5
+groups = {b0 = 2, b1 = 2, b2 = 4, b3 = 8}
+columns = 4
+
+[[cell]]
+name = "caparray_07"
+kind = "caparray"
+unit_w = 2.0
+unit_l = 2.0
+groups = {g1 = 2, g2 = 2, g3 = 2, g4 = 2, g5 = 2, g6 = 2, g7 = 2, g8 = 2}
+
+[[cell]]
+name = "caparray_08"
+kind = "caparray"
+unit_w = 2.0
+unit_l = 2.0
+groups = {a = 32, c = 32}
+columns = 8
+ring_width = 1.0
+ring_clearance = 2.0
+
+[[cell]]
+name = "caparray_09"
+kind = "caparray"
+unit_w = 10.0
+unit_l = 3.0
+groups = {a = 6, c = 6}
+columns = 6
