@@ -8,7 +8,7 @@ CELL_FILES := tests/cases/grid.toml cells.toml
 CONFIGS := signoff/primitives.toml
 STAGE := scripts/stage
 
-.PHONY: all setup gds netlist lock signoff test clean
+.PHONY: all setup gds netlist check lock signoff test clean
 
 all: gds signoff
 
@@ -28,6 +28,11 @@ gds: setup
 netlist: setup
 	$(PY) -m aster_tiles.build netlist $(CELL_FILES) --out netlist
 
+# Prove guard rings and common-centroid order on every built cell
+check: gds
+	$(STAGE) rings $(PY) -m aster_tiles.checks.rings --gds build/gds $(CELL_FILES)
+	$(STAGE) centroid $(PY) -m aster_tiles.checks.centroid --gds build/gds $(CELL_FILES)
+
 # Copy the locked specification; CI never calls this
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -35,7 +40,7 @@ lock:
 signoff: gds
 	@for config in $(CONFIGS); do $(STAGE) signoff signoff run $$config || exit 1; done
 
-test: gds
+test: check
 	$(STAGE) pytest $(PY) -m pytest -q
 	@for config in $(CONFIGS); do $(STAGE) signoff signoff run $$config || exit 1; done
 

@@ -77,7 +77,7 @@ class Layout:
         return self.layout.dbu
 
     def region(self, name: str) -> kdb.Region:
-        """Merged flat shapes of one drawing or derived layer, in database units."""
+        """Flat shapes of one drawing or derived layer, in database units; merge before measuring."""
         return self.regions[name]
 
     def net_at(self, layer: str, x: float, y: float) -> kdb.Net | None:
@@ -179,7 +179,8 @@ def load(path: str | Path, name: str | None = None) -> Layout:
     texts = {layer: l2n.make_text_layer(layout.layer(number, datatype), f"{layer}_text")
              for layer, (number, datatype) in TEXTS.items()}
 
-    # Split diffusion at the gates and via3 at the MiM top plate
+    # Split diffusion at the gates and via3 at the MiM top plate. The gate layer is geometry only
+    # and joins no net, so probe poly for a gate's net.
     derived = {
         "sd": regions["diff"] - regions["poly"],
         "gate": regions["diff"] & regions["poly"],

@@ -1,0 +1,324 @@
+"""Common-centroid check"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as kdb
+
+from aster_tiles.build import read_cells
+from aster_tiles.checks.layout import Layout, LayoutError, load
+from aster_tiles.params import ParamError
+from aster_tiles.place import DUMMY, dummy_ring_complete, worst_centroid_offset
+from aster_tiles.route import Plate, Unit
+
+# A group centroid passes while it lies less than this many placement steps from the array centre
+CENTROID_LIMIT = Fraction(1)
+
+EMPTY = "-"
+UNKNOWN = "?"
+SHORT = {DUMMY: ".", EMPTY: EMPTY, UNKNOWN: UNKNOWN}
+
+
+class CentroidError(Exception):
+    """A unit array that cannot be read back into a group order."""
+
+
+@dataclass
+class Result:
+    name: str
+    order: list[list[str]] = field(default_factory=list)
+    errors: list[str] = field(default_factory=list)
+    unclassified: list[str] = field(default_factory=list)
+    mismatches: list[str] = field(default_factory=list)
+    worst: Fraction | None = None
+    worst_group: str | None = None
+    single: bool = False
+    ring: bool | None = None
+
+    @property
+    def passed(self) -> bool:
+        return not self.errors and not self.unclassified and not self.mismatches
+
+    def report(self) -> list[str]:
+        lines = [f"{self.name}: order read" if self.order else f"{self.name}: no order read"]
+        lines += ["    " + row for row in format_order(self.order)]
+        lines += [f"    {line}" for line in self.unclassified + self.mismatches]
+        if self.single:
+            lines.append("    centroid: one device, no matched group")
+        elif self.worst is not None:
+            lines.append(f"    centroid: worst offset {float(self.worst):.2f} steps ({self.worst_group}), "
+                         f"limit below {CENTROID_LIMIT}")
+        if self.ring is not None:
+            lines.append(f"    dummy ring: {'complete' if self.ring else 'INCOMPLETE'}")
+        reasons = list(self.errors)
+        if self.unclassified:
+            units = sum(site != EMPTY for row in self.order for site in row)
+            reasons.insert(0, f"{len(self.unclassified)} of {units} units unclassifiable")
+        if self.mismatches:
+            reasons.append(f"{len(self.mismatches)} of {sum(map(len, self.order))} sites differ from the pattern")
+        lines.append(f"    {self.name}: PASS" if self.passed else f"    {self.name}: FAIL: {'; '.join(reasons)}")
+        return lines
+
+
+def format_order(order: list[list[str]]) -> list[str]:
+    """Rows top to bottom with their numbers, one short group name a site."""
+    width = max((len(SHORT.get(name, name)) for row in order for name in row), default=1)
+    lines = [f"row {index:2}: " + " ".join(SHORT.get(name, name).ljust(width) for name in row).rstrip()
+             for index, row in enumerate(order)]
+    return lines[::-1]
+
+
+def interior_point(polygon: kdb.Polygon, dbu: float) -> tuple[float, float]:
+    """A point inside a polygon, in microns."""
+    if not polygon.is_box():
+        # Average the corners of the largest trapezoid because the mean of a concave outline can fall outside it
+        pieces = polygon.decompose_trapezoids()
+        points = list(max(pieces, key=lambda piece: piece.area()).each_point())
+    else:
+        points = list(polygon.each_point_hull())
+    return (sum(p.x for p in points) * dbu / len(points), sum(p.y for p in points) * dbu / len(points))
+
+
+def group_keys(cell) -> dict[tuple, str]:
+    """The nets each group's unit must show, keyed to the group name."""
+    keys: dict[tuple, str] = {}
+    for name, unit in cell.groups.items():
+        if isinstance(unit, Plate):
+            key = ("plate", unit.top, unit.bottom)
+        elif isinstance(unit, Unit):
+            key = ("mos", unit.gate, frozenset((unit.source, unit.drain)))
+        else:
+            raise CentroidError(f"group {name} is neither a transistor nor a capacitor unit")
+        if key in keys:
+            raise CentroidError(f"groups {keys[key]} and {name} have the same nets")
+        keys[key] = name
+    kinds = {key[0] for key in keys}
+    if not kinds:
+        raise CentroidError("the cell table gives no groups")
+    if len(kinds) != 1:
+        raise CentroidError("groups mix transistor and capacitor units")
+    return keys
+
+
+class NetNamer:
+    """Port names of probed nets, cached by cluster."""
+
+    def __init__(self, layout: Layout):
+        self.layout = layout
+        self.names: dict[int, str] = {}
+
+    def __call__(self, net: kdb.Net | None) -> str:
+        if net is None:
+            return "no net"
+        if net.cluster_id not in self.names:
+            labels = self.layout.net_labels(net)
+            if len(labels) == 1:
+                self.names[net.cluster_id] = labels[0]
+            elif labels:
+                self.names[net.cluster_id] = "short of " + "+".join(labels)
+            else:
+                self.names[net.cluster_id] = "unlabelled net"
+        return self.names[net.cluster_id]
+
+
+def shapes_in(layout: Layout, layer: str, boxes: list[tuple]) -> list[list[tuple[float, float]]]:
+    """Probe points of a layer's polygons, sorted into the unit boxes that hold them."""
+    found: list[list[tuple[float, float]]] = [[] for _ in boxes]
+    for polygon in layout.region(layer).each_merged():
+        x, y = interior_point(polygon, layout.dbu)
+        for index, (x1, y1, x2, y2) in enumerate(boxes):
+            if x1 < x < x2 and y1 < y < y2:
+                found[index].append((x, y))
+                break
+    return found
+
+
+def unit_key(layout: Layout, namer: NetNamer, kind: str, probes: dict) -> tuple[tuple | None, str]:
+    """The nets of one unit as a group key, or None with the reason it cannot be classified."""
+    if kind == "plate":
+        if not probes["capm"]:
+            return None, "no capacitor top plate"
+        tops = {namer(layout.net_at("capm", x, y)) for x, y in probes["capm"]}
+        bottoms = {namer(layout.net_at("met3", x, y)) for x, y in probes["capm"]}
+        if len(tops) != 1 or len(bottoms) != 1:
+            return None, f"plates on several nets (top {sorted(tops)}, bottom {sorted(bottoms)})"
+        return ("plate", tops.pop(), bottoms.pop()), ""
+    if not probes["gate"]:
+        return None, "no gate"
+    gate_nets = {}
+    for x, y in probes["gate"]:
+        net = layout.net_at("poly", x, y)
+        gate_nets[net.cluster_id if net else None] = namer(net)
+    if len(gate_nets) != 1:
+        return None, f"gates on {len(gate_nets)} nets ({', '.join(sorted(gate_nets.values()))})"
+    if not probes["sd"]:
+        return None, "no source or drain diffusion"
+    strips = frozenset(namer(layout.net_at("sd", x, y)) for x, y in probes["sd"])
+    return ("mos", next(iter(gate_nets.values())), strips), ""
+
+
+def describe(key: tuple) -> str:
+    if key[0] == "plate":
+        return f"top {key[1]}, bottom {key[2]}"
+    return f"gate {key[1]}, source/drain {', '.join(sorted(key[2]))}"
+
+
+def read_sites(layout: Layout, cell) -> tuple[list[list[str]], list[str]]:
+    """Group name of every site (rows bottom to top) and the reasons any unit failed to classify."""
+    keys = group_keys(cell)
+    kind = next(iter(keys))[0]
+    placements = [p for p in layout.placements if p.cell == cell.unit_name]
+    if not placements:
+        raise CentroidError(f"no instance of {cell.unit_name}")
+
+    # Map positions to sites
+    dbu = layout.dbu
+    xs = sorted({round(p.x / dbu) for p in placements})
+    ys = sorted({round(p.y / dbu) for p in placements})
+    step = min((b - a for a, b in zip(xs, xs[1:])), default=1)
+    off_grid = [x * dbu for x in xs if (x - xs[0]) % step]
+    if off_grid:
+        listed = ", ".join(f"{x:g}" for x in off_grid)
+        raise CentroidError(f"units at x = {listed} um are off the column pitch of {step * dbu:g} um")
+    columns = (xs[-1] - xs[0]) // step + 1
+    sites = [[EMPTY] * columns for _ in ys]
+    where = [(ys.index(round(p.y / dbu)), (round(p.x / dbu) - xs[0]) // step) for p in placements]
+    stacked = sorted({site for site in where if where.count(site) > 1})
+    if stacked:
+        listed = ", ".join(f"row {row}, column {col}" for row, col in stacked)
+        raise CentroidError(f"several units placed at {listed}")
+
+    # Probe each unit's nets
+    boxes = [p.box for p in placements]
+    layers = ("capm",) if kind == "plate" else ("gate", "sd")
+    probes = {layer: shapes_in(layout, layer, boxes) for layer in layers}
+    namer = NetNamer(layout)
+    problems = []
+    for index, (row, col) in enumerate(where):
+        key, reason = unit_key(layout, namer, kind, {layer: probes[layer][index] for layer in layers})
+        if key is not None and key in keys:
+            sites[row][col] = keys[key]
+            continue
+        sites[row][col] = UNKNOWN
+        reason = f"nets match no group ({describe(key)})" if key is not None else reason
+        problems.append(f"row {row}, column {col}: unclassifiable, {reason}")
+    return sites, problems
+
+
+def read_order(layout: Layout, cell) -> list[list[str]]:
+    """Group name of every site, rows bottom to top; raises CentroidError on any unclassifiable unit."""
+    sites, problems = read_sites(layout, cell)
+    if problems:
+        raise CentroidError("; ".join(problems))
+    return sites
+
+
+def worst_group(grid: list[list[str]], names: list[str]) -> tuple[str, Fraction]:
+    """The group whose centroid lies farthest from the array centre, with that offset in steps."""
+    offsets = [(worst_centroid_offset(grid, [name]), name) for name in names]
+    offset, name = max(offsets, key=lambda item: item[0])
+    return name, offset
+
+
+def ring_complete(grid: list[list[str]]) -> bool:
+    """Outer rows and columns all dummies; a single row or column needs a dummy at each end."""
+    if len(grid) == 1:
+        return grid[0][0] == DUMMY and grid[0][-1] == DUMMY
+    if len(grid[0]) == 1:
+        return grid[0][0] == DUMMY and grid[-1][0] == DUMMY
+    return dummy_ring_complete(grid, 1)
+
+
+def compare(order: list[list[str]], pattern: list[list[str]]) -> list[str]:
+    shape = (len(order), len(order[0]))
+    asked = (len(pattern), len(pattern[0]))
+    if shape != asked:
+        return [f"read {shape[0]} x {shape[1]} sites, pattern has {asked[0]} x {asked[1]}"]
+    return [f"row {row}, column {col}: read {order[row][col]}, pattern has {pattern[row][col]}"
+            for row in range(shape[0]) for col in range(shape[1]) if order[row][col] != pattern[row][col]]
+
+
+def check_order(name: str, order: list[list[str]], pattern: list[list[str]], groups) -> Result:
+    """Judge an order read back against the pattern, the centroid limit and the dummy ring."""
+    result = Result(name, order=order)
+    result.mismatches = compare(order, pattern)
+    if sum(len(row) for row in pattern) == 1:
+        result.single = True
+        return result
+
+    # Check matched-group centroids
+    matched = [group for group in groups if group != DUMMY]
+    missing = [group for group in matched if not any(group in row for row in order)]
+    result.errors += [f"group {group} has no unit" for group in missing]
+    present = [group for group in matched if group not in missing]
+    if present:
+        result.worst_group, result.worst = worst_group(order, present)
+        if result.worst >= CENTROID_LIMIT:
+            result.errors.append(f"centroid of {result.worst_group} is {float(result.worst):.2f} steps "
+                                 f"off centre, limit below {CENTROID_LIMIT}")
+
+    # Check the dummy ring
+    result.ring = ring_complete(order)
+    if not result.ring:
+        result.errors.append("dummy ring incomplete")
+    return result
+
+
+def check_cell(layout: Layout, cell) -> Result:
+    """Order, centroids and dummy ring of one cell read back from its layout."""
+    try:
+        order, problems = read_sites(layout, cell)
+    except CentroidError as error:
+        return Result(cell.name, errors=[str(error)])
+    result = check_order(cell.name, order, cell.pattern, cell.groups)
+    result.unclassified = problems
+    return result
+
+
+def check_file(gds: Path, cell) -> Result:
+    try:
+        layout = load(gds, cell.name)
+    except LayoutError as error:
+        return Result(cell.name, errors=[str(error)])
+    return check_cell(layout, cell)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="Read unit order, centroids and dummy ring back from GDS.")
+    parser.add_argument("files", nargs="+", type=Path, help="cell tables with [[cell]] entries")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of {cell}.gds")
+    parser.add_argument("--only", nargs="+", metavar="NAME", help="check only these cells")
+    args = parser.parse_args(argv)
+
+    try:
+        cells = read_cells(args.files)
+    except (ParamError, ValueError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"centroid: {error}", file=sys.stderr)
+        return 2
+    if args.only:
+        unknown = sorted(set(args.only) - {cell.name for cell in cells})
+        if unknown:
+            print(f"centroid: no cell {', '.join(unknown)} in the tables", file=sys.stderr)
+            return 2
+        cells = [cell for cell in cells if cell.name in args.only]
+
+    passed = 0
+    for cell in cells:
+        try:
+            result = check_file(args.gds / f"{cell.name}.gds", cell)
+        except Exception as error:  # a crash on one cell fails it and the run goes on
+            result = Result(cell.name, errors=[f"check crashed: {type(error).__name__}: {error}"])
+        print("\n".join(result.report()), flush=True)
+        passed += result.passed
+    print(f"centroid: {passed} of {len(cells)} cells pass")
+    return 0 if passed == len(cells) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
