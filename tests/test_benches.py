@@ -45,23 +45,28 @@ def sample_number(log: Path) -> int:
 def simulate(tmp_path_factory):
     cache = {}
 
-    def run(bench: str, names: tuple[str, ...], samples: int = 0) -> list[dict[str, float]]:
-        if (bench, samples) in cache:
-            return cache[bench, samples]
+    def run(bench: str, names: tuple[str, ...], samples: int = 0, schematic: bool = False) -> list[dict[str, float]]:
+        key = (bench, samples, schematic)
+        if key in cache:
+            return cache[key]
         out = tmp_path_factory.mktemp(bench)
         command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--out", str(out),
                    "-j", str(CORES)]
         if samples:
             command += ["--samples", str(samples)]
+        if schematic:
+            command.append("--schematic")
         print("running:", " ".join(command), flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         print(result.stdout.strip())
         assert result.returncode == 0, f"{bench} failed:\n{result.stdout}\n{result.stderr}"
 
-        logs = sorted((out / "spec" / bench).glob(f"{CORNER}*/run.log"), key=sample_number)
+        # Keep the mismatch samples, or the nominal run alone
+        pattern = f"{CORNER}_sample_*/run.log" if samples else f"{CORNER}/run.log"
+        logs = sorted((out / "spec" / bench).glob(pattern), key=sample_number)
         assert len(logs) == max(samples, 1), f"{bench}: {len(logs)} run logs under {out}"
-        cache[bench, samples] = [parse_log(log, names) for log in logs]
-        return cache[bench, samples]
+        cache[key] = [parse_log(log, names) for log in logs]
+        return cache[key]
 
     return run
 
@@ -77,10 +82,11 @@ def device_area_um2(fields: list[str]) -> float:
     return sizes["W"] * sizes["L"]
 
 
-def kit_parameter(name: str) -> float:
-    text = (MODELS / "continuous" / "models_global.spice").read_text()
-    found = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
-    assert found, f"{name} not found in the kit's global model parameters"
+def kit_parameter(name: str, source: str = "models_global.spice") -> float:
+    text = (MODELS / "continuous" / source).read_text()
+    # Read the nominal term of a value such as {2e-15+corner_factor*0.0}
+    found = re.search(rf"\b{re.escape(name)}\s*=\s*\{{?([-+0-9.eE]+?)(?=[-+]?corner|[\s}}]|$)", text)
+    assert found, f"{name} not found in the kit's {source}"
     return float(found.group(1))
 
 
@@ -141,3 +147,59 @@ def test_diffpair_offset_from_matching_constant(simulate):
         if abs(estimate_mv) > 0.2:
             assert run["vos_mv"] / estimate_mv == pytest.approx(1, abs=0.1), f"sample {number}"
     print("every sample agrees in sign and size with imbalance / gm1")
+
+
+CAP_FIGURES = ("cip_ff", "cin_ff", "ccp_ff", "ccn_ff", "ci_ratio_err_pct", "ccmfb_ratio_err_pct")
+
+
+def test_caparray_from_plate_area(simulate):
+    # Count the units of each group and read their plate size
+    devices = netlist_devices("caparray_ds")
+    counts = {}
+    for fields in devices:
+        if fields[1] != "b":
+            group = fields[1].removesuffix("_top")
+            assert fields[2] == f"{group}_bot", f"unit {fields[0]} joins {fields[1]} to {fields[2]}"
+            counts[group] = counts.get(group, 0) + 1
+    print(f"caparray_ds units: {counts}")
+    assert counts == {"cip": 8, "cin": 8, "ccp": 6, "ccn": 6}
+    side = math.sqrt(device_area_um2(devices[0]))
+
+    # Take the kit's area capacitance with its edge growth, which stands for the perimeter term
+    area_ff = 1e15 * kit_parameter("sw_cap_mim_ca", "parameters_cap_nom.spice")
+    growth_um = 1e6 * kit_parameter("sw_cap_mim_dw", "parameters_cap_nom.spice")
+    unit_ff = area_ff * (side + growth_um) ** 2
+    print(f"unit {side:g} um: {area_ff:g} fF/um2 x ({side:g} + {growth_um:g} um)^2 = {unit_ff:.3f} fF")
+
+    # Match the schematic to the hand value
+    schematic = simulate("caparray_cap", CAP_FIGURES, schematic=True)[0]
+    for group, count in counts.items():
+        print(f"{group}: {schematic[group + '_ff']:.2f} fF on the schematic, {count * unit_ff:.2f} fF by hand")
+        assert schematic[f"{group}_ff"] == pytest.approx(count * unit_ff, rel=1e-3)
+
+    # Expect extraction to add only a few percent of routing and overlap
+    extracted = simulate("caparray_cap", CAP_FIGURES)[0]
+    for group, count in counts.items():
+        excess = extracted[f"{group}_ff"] / (count * unit_ff) - 1
+        print(f"{group}: {extracted[group + '_ff']:.2f} fF extracted, {100 * excess:+.2f} % over the hand value")
+        assert 0 < excess < 0.08
+
+    # Recompute each ratio from the printed capacitances, so a swapped pair shows as a sign error
+    for name, plus, minus in (("ci", "cip", "cin"), ("ccmfb", "ccp", "ccn")):
+        again = 100 * (extracted[f"{plus}_ff"] / extracted[f"{minus}_ff"] - 1)
+        print(f"{name} ratio error {extracted[name + '_ratio_err_pct']:.5f} % printed, {again:.5f} % recomputed")
+        assert extracted[f"{name}_ratio_err_pct"] == pytest.approx(again, abs=2e-4)
+
+
+def test_caparray_mismatch_from_matching_constant(simulate):
+    # Scale the kit's MiM matching to a ratio of two groups of 8
+    side = math.sqrt(device_area_um2(netlist_devices("caparray_ds")[0]))
+    growth_um = 1e6 * kit_parameter("sw_cap_mim_dw", "parameters_cap_nom.spice")
+    matching = kit_parameter("sw_mm_cmim")
+    sigma_hand_pct = 100 * math.sqrt(2) * matching / (side + growth_um) / math.sqrt(8)
+    print(f"sw_mm_cmim {matching:g} gives a Ci ratio sigma of {sigma_hand_pct:.4f} %")
+
+    runs = simulate("caparray_cap", CAP_FIGURES, SAMPLES)
+    sigma_pct = statistics.stdev(run["ci_ratio_err_pct"] for run in runs)
+    print(f"{len(runs)} samples: Ci ratio sigma {sigma_pct:.4f} %")
+    assert 0.6 < sigma_pct / sigma_hand_pct < 1.5
