@@ -2,11 +2,12 @@ Design review
 =============
 
 The C2V stage is a switched-capacitor front end whose two-stage amplifier is made of identical
-slices. Its plan went through two reviews before any block was built. Today only the primitive
-generator exists (``diffpair``, ``mirror`` and ``guardring``, signed off by
-``signoff run signoff/primitives.toml``). Every finding below therefore waits for the test or run
-that covers it, and each one is marked "not built yet" with the test that is planned for it. The
-open items stand in ``signoff/pending`` until their tests pass.
+slices. Its plan went through two reviews before any block was built. Today the primitives
+``diffpair``, ``mirror``, ``guardring`` and ``caparray`` exist, with the project's own ``rings``
+and ``centroid`` layout checks, and ``signoff run signoff/primitives.toml`` signs them off. Every
+finding of the two reviews waits for the block, test or run that covers it, and each one is
+marked "not built yet" with the test that is planned for it. The open items stand in
+``signoff/pending`` until their tests pass.
 
 First review
 ------------
@@ -204,3 +205,43 @@ slice, Cc = 3.2 pF, a 1.1 pF load, beta = 0.235 in mid, and 3.40 pF on each summ
        3.7 % in mid. The reference thesis clocks stage 2 at the first-stage rate divided by N
        (section 3.2.4).
      - Not built yet. Rule "Stage-2 timing", row ``c2v:spec:stage2_error_pct``.
+
+Primitive layout
+----------------
+
+These points come from building and checking the primitives. Each names the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - id
+     - finding
+     - status and run
+   * - P1
+     - The MiM corners of the kit move every group of ``caparray_ds`` by about +14 % and -12 %.
+       The locked corners never set the MiM corner, so the sign-off runs the typical value only.
+     - Listed miss. ``scripts/cap_corners`` on the extracted array gives Ci 964 fF and Ccmfb
+       725 fF at the high corner, beyond the 880 fF and 660 fF of the rows, and Ci 741 fF and
+       Ccmfb 558 fF at the low corner. The ratio of each matched pair stays within 0.007 %.
+       The gain of the C2V stage follows Cs0 / Ci, so it moves with this corner too.
+   * - P2
+     - Magic counts its metal4-to-metal3 overlap (84 aF/um2 and its fringe) across the top plate
+       of every MiM unit, where the capm plate lies in between. Extracted groups read about 6 %
+       above the kit's model for that reason.
+     - Open. ``tests/test_benches.py`` shows 799.8 fF on the schematic (equal to the hand value
+       2 fF/um2 x (6.92 + 0.15 um)^2 x 8) and 847.9 fF extracted. Which value the silicon takes
+       is not settled here, and the rows allow 10 %.
+   * - P3
+     - Every trunk of an array runs the full width, so trunks of different groups lie side by
+       side for the whole array. In the extracted ``caparray_ds`` the top plates of Ci+ and Ci-
+       couple by about 40 fF, and their bottom plates by about 43 fF.
+     - Open. Read from the extracted netlist of ``signoff sim signoff/primitives.toml
+       caparray_cap``. The coupling is symmetric, so the ratio rows hold. Trunks that stop at
+       their last unit would cut it.
+   * - P4
+     - Channel heights follow the nets in each channel, so rows of a cross-quad pair are not
+       evenly spaced. A and B still share one centroid, because each core row holds one unit of
+       each, but in ``diffpair_ds`` that point sits 0.25 um above the middle of the outer rows.
+     - Open. The ``centroid`` check counts placement steps, as the specification asks, and
+       passes. The offset was read from the unit positions in the GDS.

@@ -17,11 +17,12 @@ object gives the SPICE netlist that LVS compares against.
 | `diffpair` | cross-quad pair (AB/BA) inside one or two rings of dummy units and a guard ring | `ga gb da db s b` |
 | `mirror` | interdigitated mirror 1:M with the centroids of both sides on the row centre, dummy fingers at both ends, guard ring | `ref out s b` |
 | `guardring` | closed contacted tap ring, p+ in the substrate or n+ in an n-well, around one small device | `d g s b` |
+| `caparray` | `cap_mim_m3_1` unit capacitors in named groups, common-centroid, inside a ring of dummy units and a p+ guard ring | `G_top G_bot` for each group G, then `b` |
 
 Port `b` is the guard ring, which is also the body of every device inside. Dummy devices have their
 gate, source and drain on `b`. Unit A of the pair has gate `ga` and drain `da`. In the mirror, `ref`
 is the gate of every finger and the drain of the reference fingers. n devices sit in a p+ ring, p
-devices in an n+ ring inside one n-well.
+devices in an n+ ring inside one n-well. In `caparray`, both plates of every dummy unit are on `b`.
 
 ## Building a cell
 
@@ -33,6 +34,12 @@ import aster_tiles as at
 
 pair = at.DiffPair(device="pfet_01v8_lvt", w=5.0, l=1.0, fingers=4)
 gds = at.build("my_pair", pair, out="build")   # build/gds/my_pair.gds, build/netlist/my_pair.spice
+```
+
+A capacitor array takes its unit plate and its groups with their unit counts:
+
+```python
+caps = at.CapArray(unit_w=6.92, unit_l=6.92, groups={"cip": 8, "cin": 8, "ccp": 6, "ccn": 6}, columns=7)
 ```
 
 A value the generator can't draw is refused with a `ParamError` that names the field:
@@ -55,6 +62,12 @@ matched pair get equal drawn length and equal via counts. A contacted tap strip 
 channel and joins the ring at both ends, which keeps every diffusion within the latch-up distance
 of a tap. The ports are labels on the spines, and `b` is a label on the ring.
 
+A capacitor array is placed the same way. Its groups are dealt onto pairs of sites that mirror
+each other through the array centre, so every group's centroid lies exactly on the centre, and an
+odd group takes the centre site. The top plate rises on met4 to a via stack in the channel above,
+the bottom plate drops on met3 to its trunk in the channel below, and channels, column gaps and
+the spine offset keep 1.3 um of clear space to every plate, as the MiM rules require.
+
 The library's own cells are listed in `tests/cases/grid.toml` (the parameter test grid) and in
 `cells.toml` (the datasheet instances). `make gds` builds them all.
 
@@ -70,6 +83,10 @@ The library's own cells are listed in `tests/cases/grid.toml` (the parameter tes
 | `Mirror` | `fingers` | 1 to 32 reference fingers | |
 | | `ratio` | 1 to 32 | fingers x (1 + ratio) is at most 32; odd fingers with an odd ratio are refused |
 | | `end_dummies` | 1 to 4 | at each end |
+| `CapArray` | `unit_w`, `unit_l` | 2 um to 30 um, on a 10 nm grid | the generator centres the plate on its origin |
+| | `groups` | 2 to 8 lower-case names with 1 to 64 units, 64 in all | at most one odd count, which takes the centre site |
+| | `columns` | 0 (nearly square) or 1 to 16 | at most 16 rows follow |
+| | `dummy_ring` | 1 or 2 | |
 | `GuardRing` | `tap` | `p` or `n` | must suit the devices inside |
 | | `width` | 0.45 um to 2 um | |
 | | `clearance` | 0.5 um to 5 um | |
@@ -81,12 +98,36 @@ Every size must lie on the 5 nm grid, and `kit` must be `sky130A`.
 | command | what it does |
 |---|---|
 | `make` | builds the netlist and GDS of every cell under `build/` and runs the sign-off (LEF, symbol, Verilog-A and datasheet views are still open in `signoff/pending`) |
-| `make test` | builds the cells, runs pytest and every `signoff run` |
+| `make check` | builds the cells and runs the `rings` and `centroid` layout checks on every one |
+| `make test` | builds the cells, runs both layout checks, pytest and every `signoff run` |
 | `make netlist` | refreshes the committed netlists in `netlist/` from the generator |
 | `make lock` | copies the locked specification into `signoff/` |
 
 Each command sets itself up on a fresh machine: it creates `.venv` and installs the package. GDS and
 other build outputs are never committed.
+
+## Layout checks
+
+Two checks of the project read every built GDS with KLayout's Python module and prove what DRC, LVS
+and extraction cannot show. Each prints one result for each cell, ends with a count, and exits
+non-zero on any failure, on a missing or unreadable GDS and on a shape or unit that it cannot
+classify.
+
+| check | what it proves | limit |
+|---|---|---|
+| `rings` | the tap of the guard ring is one closed rectangular loop around every other shape, it carries licon under li and mcon under met1 all round, it is one net with the body port label and no other, and its implant and well suit its kind | at most 1.0 um between neighbouring contacts, edge to edge along the ring |
+| `centroid` | each unit read back by its nets equals the pattern that the parameters asked for, each matched group's centroid lies on the array centre, and a full ring of dummies surrounds the array (both row ends for a one-row mirror) | less than one placement step along either axis |
+
+You can run either check alone on any cell table:
+
+```sh
+.venv/bin/python -m aster_tiles.checks.rings --gds build/gds tests/cases/grid.toml cells.toml
+.venv/bin/python -m aster_tiles.checks.centroid --gds build/gds cells.toml --only caparray_ds
+```
+
+The `centroid` check prints the order it read, top row first, with `.` for a dummy. Both checks
+also run inside `signoff run` as the planted faults `ring_gap` (a 1 um break in every guard ring)
+and `centroid_swap` (one A and one B unit of each pair trade places), which they must catch.
 
 ## Tools
 
