@@ -174,14 +174,26 @@ def test_caparray_from_plate_area(simulate):
     # Match the schematic to the hand value
     schematic = simulate("caparray_cap", CAP_FIGURES, schematic=True)[0]
     for group, count in counts.items():
-        print(f"{group}: {schematic[group + '_ff']:.2f} fF on the schematic, {count * unit_ff:.2f} fF by hand")
+        print(f"{group}: {schematic[group + '_ff']:.2f} fF on the schematic, {count * unit_ff:.2f} fF from the kit's area constant")
         assert schematic[f"{group}_ff"] == pytest.approx(count * unit_ff, rel=1e-3)
+
+    # Check the area-and-perimeter form of the kit's ngspice library against the same groups
+    library = MODELS.parent / "ngspice"
+    perimeter_form = (library / "r+c" / "res_typical__cap_typical__lin.spice").read_text()
+    carea = float(re.search(r"camimc\s*=\s*([-+0-9.eE]+)", perimeter_form).group(1)) * 1e15
+    cperi = float(re.search(r"cpmimc\s*=\s*([-+0-9.eE]+)", perimeter_form).group(1)) * 1e15
+    shrink = float(re.search(r"m3_dw\s*=\s*([-+0-9.eE]+)u",
+                             (library / "sky130_fd_pr__model__r+c.model.spice").read_text()).group(1))
+    drawn = side + shrink
+    unit_perimeter_ff = carea * drawn ** 2 + cperi * 4 * drawn
+    print(f"{carea:g} fF/um2 and {cperi:g} fF/um on {drawn:g} um give {unit_perimeter_ff:.3f} fF a unit")
+    assert unit_perimeter_ff == pytest.approx(unit_ff, rel=0.01)
 
     # Expect extraction to add only a few percent of routing and overlap
     extracted = simulate("caparray_cap", CAP_FIGURES)[0]
     for group, count in counts.items():
         excess = extracted[f"{group}_ff"] / (count * unit_ff) - 1
-        print(f"{group}: {extracted[group + '_ff']:.2f} fF extracted, {100 * excess:+.2f} % over the hand value")
+        print(f"{group}: {extracted[group + '_ff']:.2f} fF extracted, {100 * excess:+.2f} % over the value from the kit's area constant")
         assert 0 < excess < 0.08
 
     # Recompute each ratio from the printed capacitances, so a swapped pair shows as a sign error

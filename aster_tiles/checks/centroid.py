@@ -2,18 +2,14 @@
 
 from __future__ import annotations
 
-import argparse
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as kdb
 
-from aster_tiles.build import read_cells
-from aster_tiles.checks.layout import Layout, LayoutError, load
-from aster_tiles.params import ParamError
+from aster_tiles.checks.layout import Layout, LayoutError, cell_arguments, load
 from aster_tiles.place import DUMMY, dummy_ring_complete, worst_centroid_offset
 from aster_tiles.route import Plate, Unit
 
@@ -290,28 +286,15 @@ def check_file(gds: Path, cell) -> Result:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="Read unit order, centroids and dummy ring back from GDS.")
-    parser.add_argument("files", nargs="+", type=Path, help="cell tables with [[cell]] entries")
-    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of {cell}.gds")
-    parser.add_argument("--only", nargs="+", metavar="NAME", help="check only these cells")
-    args = parser.parse_args(argv)
-
     try:
-        cells = read_cells(args.files)
-    except (ParamError, ValueError, OSError, tomllib.TOMLDecodeError) as error:
-        print(f"centroid: {error}", file=sys.stderr)
-        return 2
-    if args.only:
-        unknown = sorted(set(args.only) - {cell.name for cell in cells})
-        if unknown:
-            print(f"centroid: no cell {', '.join(unknown)} in the tables", file=sys.stderr)
-            return 2
-        cells = [cell for cell in cells if cell.name in args.only]
+        cells, folder = cell_arguments("centroid", "Read unit order, centroids and dummy ring back from GDS.", argv)
+    except SystemExit as stop:
+        return stop.code
 
     passed = 0
     for cell in cells:
         try:
-            result = check_file(args.gds / f"{cell.name}.gds", cell)
+            result = check_file(folder / f"{cell.name}.gds", cell)
         except Exception as error:  # a crash on one cell fails it and the run goes on
             result = Result(cell.name, errors=[f"check crashed: {type(error).__name__}: {error}"])
         print("\n".join(result.report()), flush=True)

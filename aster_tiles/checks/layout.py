@@ -2,6 +2,9 @@
 
 from __future__ import annotations
 
+import argparse
+import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -205,3 +208,28 @@ def load(path: str | Path, name: str | None = None) -> Layout:
 
     return Layout(path=path, name=top.name, layout=layout, l2n=l2n, regions=regions,
                   placements=placements, labels=labels)
+
+
+def cell_arguments(tool: str, description: str, argv: list[str] | None) -> tuple[list, Path]:
+    """Cells and GDS folder of a check's command line; exits with 2 on tables it cannot read."""
+    from aster_tiles.build import read_cells
+    from aster_tiles.params import ParamError
+
+    parser = argparse.ArgumentParser(prog=f"python -m aster_tiles.checks.{tool}", description=description)
+    parser.add_argument("tables", nargs="+", type=Path, help="grid or library files with [[cell]] tables")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of {cell}.gds files")
+    parser.add_argument("--only", nargs="+", metavar="NAME", help="check only these cells")
+    args = parser.parse_args(argv)
+
+    try:
+        cells = read_cells(args.tables)
+    except (ParamError, ValueError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    if args.only:
+        unknown = sorted(set(args.only) - {cell.name for cell in cells})
+        if unknown:
+            print(f"{tool}: no cell {', '.join(unknown)} in the cell tables", file=sys.stderr)
+            raise SystemExit(2)
+        cells = [cell for cell in cells if cell.name in args.only]
+    return cells, args.gds

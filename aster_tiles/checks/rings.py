@@ -2,18 +2,14 @@
 
 from __future__ import annotations
 
-import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
-from aster_tiles.build import read_cells
-from aster_tiles.checks.layout import LAYERS, Layout, LayoutError, load
-from aster_tiles.params import ParamError
+from aster_tiles.checks.layout import LAYERS, Layout, LayoutError, cell_arguments, load
 
 # A stretch of ring longer than about three licon pitches (0.34 um) without a cut is a broken contact row
 MAX_CUT_GAP = 1.0
@@ -265,28 +261,15 @@ def check_cell(cell, folder: Path) -> RingResult:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="Check that each guard ring is one closed loop of tap, "
-                                                 "contacted along its length, and on the net of its port.")
-    parser.add_argument("tables", nargs="+", type=Path, help="grid or library files with [[cell]] tables")
-    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of {cell}.gds files")
-    parser.add_argument("--only", nargs="+", metavar="NAME", help="check only these cells")
-    args = parser.parse_args(argv)
-
     try:
-        cells = read_cells(args.tables)
-    except (ParamError, ValueError, OSError, tomllib.TOMLDecodeError) as error:
-        print(f"rings: {error}", file=sys.stderr)
-        return 2
-    if args.only:
-        unknown = sorted(set(args.only) - {cell.name for cell in cells})
-        if unknown:
-            print(f"rings: no cell {', '.join(unknown)} in the cell tables", file=sys.stderr)
-            return 2
-        cells = [cell for cell in cells if cell.name in args.only]
+        cells, folder = cell_arguments("rings", "Check that each guard ring is one closed loop of tap, "
+                                       "contacted along its length, and on the net of its port.", argv)
+    except SystemExit as stop:
+        return stop.code
 
     failed = 0
     for cell in cells:
-        result = check_cell(cell, args.gds)
+        result = check_cell(cell, folder)
         print(result.line(), flush=True)
         failed += not result.passed
     print(f"rings: {len(cells) - failed} of {len(cells)} cells pass")

@@ -126,8 +126,9 @@ You can run either check alone on any cell table:
 ```
 
 The `centroid` check prints the order it read, top row first, with `.` for a dummy. Both checks
-also run inside `signoff run` as the planted faults `ring_gap` (a 1 um break in every guard ring)
-and `centroid_swap` (one A and one B unit of each pair trade places), which they must catch.
+also run inside `signoff run` on the planted faults, which they must catch: `ring_gap` (a 1 um break
+in every guard ring), `centroid_swap` (one A and one B unit of each pair trade places) and
+`caparray_swap` (the first units of the first two capacitor groups trade places).
 
 ## Tools
 
