@@ -4,14 +4,14 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from aster_tiles.params import CapArray, DiffPair, GuardRing, Mirror, ParamError
+from aster_tiles.params import CapArray, DiffPair, GuardRing, Mirror, ParamError, PnpArray, Resistor
 
-__all__ = ["CapArray", "DiffPair", "GuardRing", "Mirror", "ParamError", "make_cell", "build"]
+__all__ = ["CapArray", "DiffPair", "GuardRing", "Mirror", "ParamError", "PnpArray", "Resistor", "make_cell", "build"]
 
 
 def make_cell(name: str, params):
     """The array cell of a parameter object, ready for its netlist and layout."""
-    from aster_tiles.cells import caparray, diffpair, guardring, mirror
+    from aster_tiles.cells import caparray, diffpair, guardring, mirror, pnp, resistor
 
     if isinstance(params, DiffPair):
         return diffpair.make(name, params)
@@ -19,6 +19,10 @@ def make_cell(name: str, params):
         return mirror.make(name, params)
     if isinstance(params, CapArray):
         return caparray.make(name, params)
+    if isinstance(params, Resistor):
+        return resistor.make(name, params)
+    if isinstance(params, PnpArray):
+        return pnp.make(name, params)
     if isinstance(params, GuardRing):
         return guardring.make(name, params)
     raise ParamError("params", f"no cell is built from a {type(params).__name__}")

@@ -11,9 +11,10 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from aster_tiles.cells import caparray, diffpair, guardring, mirror
+from aster_tiles.cells import caparray, diffpair, guardring, mirror, pnp, resistor
 from aster_tiles.cells.array import ArrayCell, build_layout
-from aster_tiles.params import CapArray, DiffPair, GuardRing, Mirror, ParamError, device_info, tap_for
+from aster_tiles.params import (CapArray, DiffPair, GuardRing, Mirror, ParamError, PnpArray, Resistor, device_info,
+                                tap_for)
 
 GENERATOR = "aster_tiles/build.py"
 RING_KEYS = {"ring_width": "width", "ring_clearance": "clearance"}
@@ -28,15 +29,17 @@ def make_cell(entry: dict) -> ArrayCell:
     except KeyError as missing:
         raise ParamError(str(missing).strip("'"), "missing from a cell entry") from None
     ring_args = {RING_KEYS[k]: entry.pop(k) for k in list(entry) if k in RING_KEYS}
-    if kind not in ("diffpair", "mirror", "guardring", "caparray"):
+    if kind not in ("diffpair", "mirror", "guardring", "caparray", "resistor", "pnp3x3"):
         raise ParamError("kind", f"unknown cell kind '{kind}' in {name}")
     try:
         if kind == "guardring":
             return guardring.make(name, GuardRing(**entry, **ring_args))
         builder = {"diffpair": (DiffPair, diffpair), "mirror": (Mirror, mirror),
-                   "caparray": (CapArray, caparray)}[kind]
+                   "caparray": (CapArray, caparray), "resistor": (Resistor, resistor),
+                   "pnp3x3": (PnpArray, pnp)}[kind]
         if ring_args:
-            polarity = "n" if kind == "caparray" else device_info(entry.get("device", "nfet_01v8"))["polarity"]
+            substrate = kind in ("caparray", "resistor", "pnp3x3")
+            polarity = "n" if substrate else device_info(entry.get("device", "nfet_01v8"))["polarity"]
             entry["ring"] = GuardRing(tap=tap_for(polarity), **ring_args)
         return builder[1].make(name, builder[0](**entry))
     except TypeError as error:

@@ -174,3 +174,55 @@ def read_capacitor(mag: Path, bbox_file: Path) -> DeviceView:
         raise ValueError(f"{mag}: {len(plates)} MiM plates, {len(tops)} top contacts and "
                          f"{len(bottoms)} bottom contacts where one of each is expected")
     return DeviceView(mag.stem, bbox, plates[0], bottoms, tops)
+
+
+def read_resistor(mag: Path, bbox_file: Path) -> DeviceView:
+    """Body and end pads of a generated poly resistor segment; the pads are the strips, bottom first."""
+    layers, _ = read_mag(mag)
+    bbox = tuple(numbers(bbox_file.read_text().split(), 4, bbox_file, 1))
+    bodies = merge(layers.get("xpolyres", []))
+    pads = sorted(merge(layers.get("metal1", [])), key=lambda r: r[1])
+    if len(bodies) != 1 or len(pads) != 2:
+        raise ValueError(f"{mag}: {len(bodies)} resistor bodies and {len(pads)} end pads where one body "
+                         "and two pads are expected")
+    body = bodies[0]
+    if not (pads[0][3] <= body[1] and pads[1][1] >= body[3]):
+        raise ValueError(f"{mag}: end pads do not lie below and above the resistor body")
+    return DeviceView(mag.stem, bbox, body, tuple(pads), ())
+
+
+def kit_cell(name: str) -> Path:
+    """The .mag file of a fixed device cell in the kit's library."""
+    path = pdk_root() / "sky130A/libs.ref/sky130_fd_pr/mag" / f"{name}.mag"
+    if not path.is_file():
+        raise FileNotFoundError(f"kit cell {name} not found at {path}")
+    return path
+
+
+@dataclass(frozen=True)
+class PnpView:
+    """Terminals of the kit's fixed pnp cell: emitter pad, base ring and collector ring."""
+
+    emitter: Rect
+    base: Rect
+    base_contacts: tuple[Rect, ...]
+    collector: Rect
+    size: Rect
+
+
+def read_pnp(mag: Path) -> PnpView:
+    """Emitter metal, base ring and collector ring of a fixed pnp cell, with the bottom row of base contacts."""
+    layers, _ = read_mag(mag)
+    emitters = merge(layers.get("metal1", []))
+    bases = merge(layers.get("nsubdiff", []))
+    collectors = merge(layers.get("psubdiff", []))
+    contacts = layers.get("nsubdiffcont", [])
+    if len(emitters) != 1 or len(bases) != 1 or len(collectors) != 1 or not contacts:
+        raise ValueError(f"{mag}: {len(emitters)} emitter pads, {len(bases)} base rings and "
+                         f"{len(collectors)} collector rings where one of each is expected")
+    bottom = min(c[1] for c in contacts)
+    row = tuple(sorted(c for c in contacts if c[1] == bottom))
+    outline = merge([r for rects in layers.values() for r in rects])
+    return PnpView(emitters[0], bases[0], row, collectors[0], outline[0] if len(outline) == 1 else
+                   (min(r[0] for r in outline), min(r[1] for r in outline),
+                    max(r[2] for r in outline), max(r[3] for r in outline)))

@@ -5,6 +5,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, asdict
 
+from aster_tiles.place import worst_centroid_offset
+
 KIT = "sky130A"
 GRID_UM = 0.005
 
@@ -272,6 +274,105 @@ class CapArray:
         """Rows and columns of units inside the dummy ring."""
         total = sum(count for _, count in self.groups)
         return core_shape(total, self.columns, any(count % 2 for _, count in self.groups))
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+# Kit widths of res_xhigh_po and the segment lengths that the generator draws here. The kit allows
+# 0.5 um, but the generator then draws a 0.34 um body, which fails P+poly.1a.
+RES_WIDTHS = {0.35: "res_xhigh_po_0p35", 0.69: "res_xhigh_po_0p69", 1.41: "res_xhigh_po_1p41",
+              2.85: "res_xhigh_po_2p85", 5.73: "res_xhigh_po_5p73"}
+RES_MIN_L = 0.51
+RES_MAX_L = 40.0
+MAX_RES_SEGMENTS = 32
+MAX_ROW_SEGMENTS = 64
+MAX_RESISTORS = 4
+RESISTOR_NAMES = "ABCD"
+
+
+def interleave(resistors: int, segments: int, order: str) -> list[str]:
+    """Segment order of matched resistors A, B, ... in one row, without the end dummies."""
+    names = list(RESISTOR_NAMES[:resistors])
+    row = []
+    for block in range(segments):
+        row += names[::-1] if order == "abba" and block % 2 else names
+    return row
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """Matched res_xhigh_po resistors of series segments, interleaved in one row between dummy segments."""
+
+    width: float = 0.35
+    length: float = 2.0
+    segments: int = 4
+    resistors: int = 1
+    order: str = "abba"
+    end_dummies: int = 1
+    ring: GuardRing | None = None
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        if self.width not in RES_WIDTHS or isinstance(self.width, bool):
+            widths = ", ".join(f"{w:g}" for w in RES_WIDTHS)
+            raise ParamError("width", f"{self.width!r} um is not a res_xhigh_po width of the kit ({widths})")
+        check_size("length", self.length, RES_MIN_L, RES_MAX_L, "the shortest segment whose body meets P+poly.1a")
+        # Keep the length even in grid steps, because the generator centres the body on the origin
+        if round(self.length / GRID_UM) % 2:
+            raise ParamError("length", f"{self.length} um is off the 10 nm segment grid")
+        check_count("segments", self.segments, 1, MAX_RES_SEGMENTS)
+        check_count("resistors", self.resistors, 1, MAX_RESISTORS)
+        check_count("end_dummies", self.end_dummies, 1, 4)
+        if self.order not in ("abba", "abab"):
+            raise ParamError("order", f"unknown order '{self.order}', use 'abba' or 'abab'")
+        total = self.segments * self.resistors
+        if total > MAX_ROW_SEGMENTS:
+            raise ParamError("segments", f"{self.resistors} resistors of {self.segments} segments make "
+                                         f"{total}, more than the {MAX_ROW_SEGMENTS} of one row")
+        if self.resistors > 1:
+            row = interleave(self.resistors, self.segments, self.order)
+            offset = worst_centroid_offset([row], list(RESISTOR_NAMES[:self.resistors]))
+            if offset >= 1:
+                if self.order == "abab":
+                    raise ParamError("order", f"'abab' puts a centroid {float(offset):g} segments off the "
+                                              f"centre of {self.resistors} resistors, use 'abba'")
+                raise ParamError("segments", f"{self.resistors} resistors of one segment put a centroid "
+                                             f"{float(offset):g} segments off the centre, use two or more")
+        # Take a p+ substrate ring, as for n devices
+        object.__setattr__(self, "ring", ring_for("n", self.ring))
+
+    @property
+    def device(self) -> str:
+        return RES_WIDTHS[self.width]
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+# The kit's two pnp_05v5 cells
+PNP_DEVICES = ("pnp_05v5_W3p40L3p40", "pnp_05v5_W0p68L0p68")
+
+
+@dataclass(frozen=True)
+class PnpArray:
+    """3x3 vertical pnp array: one centre unit and the eight around it as one device."""
+
+    device: str = "pnp_05v5_W3p40L3p40"
+    dummy_ring: int = 0
+    ring: GuardRing | None = None
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        name = short_device(self.device)
+        if name not in PNP_DEVICES:
+            raise ParamError("device", f"unknown pnp '{self.device}', known: {', '.join(PNP_DEVICES)}")
+        object.__setattr__(self, "device", name)
+        check_count("dummy_ring", self.dummy_ring, 0, 1)
+        # Take a p+ substrate ring, which also collects the collector current
+        object.__setattr__(self, "ring", ring_for("n", self.ring))
 
     def as_dict(self) -> dict:
         return asdict(self)

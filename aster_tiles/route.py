@@ -52,6 +52,27 @@ class Plate:
 
 
 @dataclass(frozen=True)
+class Bipolar:
+    """One bipolar unit: its emitter and base nets; the collector is the substrate."""
+
+    emitter: str
+    base: str
+
+    # The router takes the emitter pad as a gate and the base pads as both strips
+    @property
+    def gate(self) -> str:
+        return self.emitter
+
+    @property
+    def source(self) -> str:
+        return self.base
+
+    @property
+    def drain(self) -> str:
+        return self.base
+
+
+@dataclass(frozen=True)
 class Stack:
     """Stub layers of the strips and gates, and the vias that drop each stub onto its met2 trunk."""
 
@@ -137,7 +158,7 @@ def strip_nets(unit: Unit, count: int) -> list[str]:
     return [unit.source if index % 2 == 0 else unit.drain for index in range(count)]
 
 
-def route_array(device: DeviceView, grid: list[list[Unit | Plate | None]], net_order: list[str],
+def route_array(device: DeviceView, grid: list[list[Unit | Plate | Bipolar | None]], net_order: list[str],
                 origin: tuple[int, int] = (0, 0), stack: Stack = MOS_STACK) -> Routed:
     """Place units on a pitch grid (rows bottom to top) and draw trunks, stubs and spines."""
     routed = Routed()
@@ -234,6 +255,150 @@ def route_array(device: DeviceView, grid: list[list[Unit | Plate | None]], net_o
         rect = (x - SPINE // 2, span[0], x + SPINE // 2, span[1])
         add("metal3", rect, net)
         routed.spines[net] = rect
+
+    routed.extent = (origin[0], origin[1], trunk_x2, y_top)
+    return routed
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One resistor segment: the nets at its bottom and top ends."""
+
+    bottom: str
+    top: str
+
+
+@dataclass(frozen=True)
+class Chain:
+    """A resistor of segments in series between two ports."""
+
+    first: str
+    last: str
+
+
+# The kit's generator spaces res_xhigh_po segments 0.48 um apart
+SEGMENT_GAP = 96
+RES_STACK = Stack(column_gap=SEGMENT_GAP)
+
+
+def pack_links(links: list[tuple[int, int, str]]) -> list[list[tuple[int, int, str]]]:
+    """Put links (first column, last column, net) on as few tracks as leave a free column between them."""
+    tracks: list[list[tuple[int, int, str]]] = []
+    for link in sorted(links):
+        for track in tracks:
+            if track[-1][1] < link[0]:
+                track.append(link)
+                break
+        else:
+            tracks.append([link])
+    return tracks
+
+
+def route_series(device: DeviceView, row: list[Segment], net_order: list[str],
+                 origin: tuple[int, int] = (0, 0), stack: Stack = RES_STACK) -> Routed:
+    """Place segments in one row and join their ends in series on met2 links above and below."""
+    routed = Routed()
+    bx1, by1, bx2, by2 = device.bbox
+    width = bx2 - bx1
+    height = by2 - by1
+    pitch = width + stack.column_gap
+    x_left = origin[0] + stack.overhang
+    ports = set(net_order)
+
+    # Sort the ends of each channel into links between two segments and port trunks
+    ends: list[dict[str, list[int]]] = [defaultdict(list), defaultdict(list)]
+    for col, segment in enumerate(row):
+        ends[0][segment.bottom].append(col)
+        ends[1][segment.top].append(col)
+    layouts = []
+    for channel in ends:
+        links, trunks = [], []
+        for net, cols in channel.items():
+            if net in ports:
+                trunks.append(net)
+            elif len(cols) == 2:
+                links.append((cols[0], cols[1], net))
+            else:
+                raise ValueError(f"net {net} joins {len(cols)} segment ends in one channel, a link needs two")
+        trunks.sort(key=net_order.index)
+        layouts.append((pack_links(links), trunks))
+
+    # Stack port trunks outside and links next to the row
+    tracks: dict[tuple[int, str], int] = {}
+    y = origin[1]
+
+    def stack_tracks(channel: int, names: list[str]) -> None:
+        nonlocal y
+        start = y
+        y += stack.margin
+        for name in names:
+            tracks[(channel, name)] = y + TRACK // 2
+            y += TRACK
+        y += stack.margin
+        routed.channels.append((start, y))
+
+    link_tracks = [[f"link{index}" for index in range(len(layouts[c][0]))] for c in range(2)]
+    stack_tracks(0, layouts[0][1] + link_tracks[0][::-1])
+    row_base = y
+    y += height
+    stack_tracks(1, link_tracks[1] + layouts[1][1][::-1])
+    y_top = y
+
+    array_right = x_left + len(row) * pitch - stack.column_gap
+    spine_x = {net: array_right + stack.overhang + SPINE_PITCH // 2 + index * SPINE_PITCH
+               for index, net in enumerate(net_order)}
+    trunk_x1 = origin[0]
+    trunk_x2 = max(spine_x.values()) + SPINE // 2 + TRUNK_OVERHANG
+    half = stack.width // 2
+
+    def add(layer: str, rect: Rect, net: str) -> None:
+        routed.shapes.append(Shape(layer, rect, net))
+
+    # Place segments and draw a stub from each end pad to its track
+    centres = []
+    for col, segment in enumerate(row):
+        ox = x_left + col * pitch - bx1
+        oy = row_base - by1
+        routed.instances.append((f"u0_{col}", ox, oy))
+        bottom, top = (shift(pad, ox, oy) for pad in device.strips)
+        cx = (bottom[0] + bottom[2]) // 2
+        centres.append(cx)
+        for channel, pad, net in ((0, bottom, segment.bottom), (1, top, segment.top)):
+            if net in ports:
+                ty = tracks[(channel, net)]
+            else:
+                index = next(i for i, track in enumerate(layouts[channel][0]) if any(l[2] == net for l in track))
+                ty = tracks[(channel, f"link{index}")]
+            middle = (pad[1] + pad[3]) // 2
+            if channel == 0:
+                add(stack.strip, (cx - half, ty - half - STUB_END, cx + half, middle), net)
+            else:
+                add(stack.strip, (cx - half, middle, cx + half, ty + half + STUB_END), net)
+            add("via1", centred(cx, ty, VIA1, VIA1), net)
+
+    # Draw links between their two segments
+    for channel in range(2):
+        for index, track in enumerate(layouts[channel][0]):
+            ty = tracks[(channel, f"link{index}")]
+            for first, last, net in track:
+                add("metal2", (centres[first] - half - STUB_END, ty - TRUNK // 2,
+                                      centres[last] + half + STUB_END, ty + TRUNK // 2), net)
+
+    # Draw port trunks at full width and drop them onto spines of one common span
+    used = []
+    for channel in range(2):
+        for net in layouts[channel][1]:
+            ty = tracks[(channel, net)]
+            used.append(ty)
+            add("metal2", (trunk_x1, ty - TRUNK // 2, trunk_x2, ty + TRUNK // 2), net)
+            add("via2", centred(spine_x[net], ty, VIA2, VIA2), net)
+    span = (min(used) - TRUNK // 2 - 20, max(used) + TRUNK // 2 + 20)
+    for net in net_order:
+        if any(net in layouts[c][1] for c in range(2)):
+            x = spine_x[net]
+            rect = (x - SPINE // 2, span[0], x + SPINE // 2, span[1])
+            add("metal3", rect, net)
+            routed.spines[net] = rect
 
     routed.extent = (origin[0], origin[1], trunk_x2, y_top)
     return routed

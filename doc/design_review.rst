@@ -246,3 +246,39 @@ These points come from building and checking the primitives. Each names the run 
        each, but in ``diffpair_ds`` that point sits 0.25 um above the middle of the outer rows.
      - Open. The ``centroid`` check counts placement steps, as the specification asks, and
        passes. The offset was read from the unit positions in the GDS.
+   * - P5
+     - ngspice leaves the temperature coefficients of the kit's ``res_xhigh_po`` body out, because
+       the body is a resistor given by an equation (``r = {...}``), and ngspice applies ``tc1``
+       and ``tc2`` of the model card only to fixed values. The card asks for -2.47e-3/K on the body
+       and -4.3e-4/K on the heads. ``resistor_ds`` reads 40.13 kohm at -40 C and 39.87 kohm at
+       125 C in simulation, where the card gives 46.7 kohm and 31.4 kohm.
+     - Open, a limitation of the kit's model under ngspice, filed with the kit as "ngspice does
+       not apply tc1, tc2 to resistors with equation for r". ``signoff sim signoff/primitives.toml resistor_r --schematic`` at ss_1v62_m40c and
+       ff_1v98_125c gave the simulated values. ``tests/test_benches.py`` works out the card's
+       values and holds the 30 kohm to 50 kohm band of the rows against them, so the rows hold
+       the drift that the simulation misses. The slice's phase-margin rows cannot see this drift
+       in Rc.
+   * - P6
+     - The kit's resistor corners move ``res_xhigh_po`` by +15 % and -15 %. The locked corners
+       never set them. Crossed with the card's temperature coefficients, Rc of ``resistor_ds``
+       would span about 27 kohm to 54 kohm.
+     - Listed miss. ``scripts/res_corners`` on the extracted pair gives 46.5 kohm at the high and
+       34.5 kohm at the low corner at 27 C, inside the band. Scaled by the card's coefficients,
+       the high corner at -40 C gives 54.1 kohm and the low corner at 125 C gives 27.1 kohm,
+       outside the band. The slice sizing must hold the autozero margin over that span of Rc.
+   * - P7
+     - Magic's resistance extraction gives each end of a segment a few ohms of contact and head
+       metal on top of the head resistance in the kit's model, so the extracted resistors read
+       about 1 % high.
+     - Open. ``tests/test_benches.py`` shows 40.09 kohm on the schematic, 40.11 kohm by hand from
+       the sheet and head resistance, and 40.48 kohm extracted. The pair stays matched within
+       0.002 %.
+   * - P8
+     - At equal emitter currents the group of eight runs at an eighth of the unit's density, and
+       the kit's pnp has less current gain there. The collector current of the group falls
+       further below the emitter current, so ΔVbe reads about 1.2 % above kT/q ln 8.
+     - Open, a property of the device. The ``pnp3x3_vbe`` bench gives 54.42 mV on the schematic
+       against 53.79 mV for kT/q ln 8 at 27 C. ``signoff run signoff/primitives.toml`` gives +1.21 %
+       to +1.37 % over the 13 corners after extraction, and at equal densities (1 uA and 8 uA)
+       the unit and the group agree within 0.015 mV.
+       A bandgap that sets its currents at the collectors would not see the gain term.

@@ -215,3 +215,192 @@ def test_caparray_mismatch_from_matching_constant(simulate):
     sigma_pct = statistics.stdev(run["ci_ratio_err_pct"] for run in runs)
     print(f"{len(runs)} samples: Ci ratio sigma {sigma_pct:.4f} %")
     assert 0.6 < sigma_pct / sigma_hand_pct < 1.5
+
+
+RES_FIGURES = ("ra_kohm", "rb_kohm", "ratio_err_pct")
+NUMBER = r"-?[0-9.]+(?:e[-+]?[0-9]+)?"
+
+
+def kit_model_text(source: str) -> str:
+    return (MODELS / "continuous" / source).read_text()
+
+
+def number_after(pattern: str, text: str, what: str) -> list[float]:
+    found = re.search(pattern, text)
+    assert found, f"{what} not found in the kit's models"
+    return [float(group) for group in found.groups()]
+
+
+def xhigh_segment(width: float, length: float) -> tuple[float, float]:
+    """Body and head resistance of one res_xhigh_po segment at the model's tnom, from the kit's equations."""
+    text = kit_model_text("models_resistors.spice")
+    block = text[text.index(".subckt  sky130_fd_pr__res_xhigh_po "):]
+    block = block[:block.index(".ends")]
+    sheet = kit_parameter("sw_sky130_fd_pr__res_xhigh_po_rs", "parameters_res_nom.spice")
+    (length_cut,) = number_after(r"leff = \{l-([0-9.]+)\}", block, "leff")
+    (width_cut,) = number_after(r"weff = \{w-([0-9.]+)\+", block, "weff")
+    head, crowding, knee, spread = number_after(
+        r"rhead0 = \{([0-9.]+)/\(weff-([0-9.]+)\*max\(([0-9.]+)-w,0\)\+([0-9.]+)\)\}", block, "rhead0")
+    narrow = width - width_cut - crowding * max(knee - width, 0)
+    body = sheet * (length - length_cut) / narrow
+    return body, head / (narrow + spread)
+
+
+def resistor_chains(cell: str) -> tuple[float, float, dict[int, int]]:
+    """Width, length and the segment count of each resistor of a resistor cell's netlist."""
+    counts: dict[int, int] = {}
+    sizes = set()
+    for fields in netlist_devices(cell):
+        nets = [net for net in fields[1:3] if net != "b"]
+        if not nets:
+            continue
+        owners = {int(re.match(r"[pnr](\d+)", net).group(1)) for net in nets}
+        assert len(owners) == 1, f"{fields[0]} joins two resistors"
+        owner = owners.pop()
+        counts[owner] = counts.get(owner, 0) + 1
+        width = float(re.search(r"_(\d+)p(\d+)$", fields[4]).group(0)[1:].replace("p", "."))
+        sizes.add((width, float(fields[5].split("=")[1])))
+    assert len(sizes) == 1, f"{cell}: segments of several sizes {sizes}"
+    width, length = sizes.pop()
+    return width, length, counts
+
+
+def test_resistor_from_sheet_and_end_resistance(simulate):
+    # Count the segments of each resistor and read their size
+    width, length, counts = resistor_chains("resistor_ds")
+    print(f"resistor_ds: {counts} segments of {width} x {length} um")
+    assert counts == {1: 8, 2: 8}
+
+    # Add the kit's body and head resistance of every segment
+    body, head = xhigh_segment(width, length)
+    hand_kohm = counts[1] * (body + 2 * head) / 1e3
+    print(f"segment: body {body:.1f} ohm, two heads of {head:.2f} ohm; resistor {hand_kohm:.3f} kohm")
+
+    # Match the schematic to the hand value
+    schematic = simulate("resistor_r", RES_FIGURES, schematic=True)[0]
+    for name in ("ra_kohm", "rb_kohm"):
+        print(f"{name}: {schematic[name]:.3f} kohm on the schematic")
+        assert schematic[name] == pytest.approx(hand_kohm, rel=0.005)
+
+    # Expect extraction to add the wiring and contact resistance of a few percent
+    extracted = simulate("resistor_r", RES_FIGURES)[0]
+    for name in ("ra_kohm", "rb_kohm"):
+        excess = extracted[name] / hand_kohm - 1
+        print(f"{name}: {extracted[name]:.3f} kohm extracted, {100 * excess:+.2f} % over the hand value")
+        assert 0 < excess < 0.03
+    again = 100 * (extracted["ra_kohm"] / extracted["rb_kohm"] - 1)
+    print(f"ratio error {extracted['ratio_err_pct']:.5f} % printed, {again:.5f} % recomputed")
+    assert extracted["ratio_err_pct"] == pytest.approx(again, abs=2e-3)
+
+
+def test_resistor_band_holds_the_model_card_drift():
+    # Apply the model card's coefficients, which ngspice leaves out of a resistor given by an equation
+    width, length, counts = resistor_chains("resistor_ds")
+    body, head = xhigh_segment(width, length)
+    text = kit_model_text("models_resistors.spice")
+    sheet = kit_parameter("sw_sky130_fd_pr__res_xhigh_po_rs", "parameters_res_nom.spice")
+    base, per_sheet, body_tc2, tnom = number_after(
+        rf"\.model resbody r tc1 = \{{({NUMBER})-({NUMBER})\*sw_sky130_fd_pr__res_xhigh_po_rs\}} "
+        rf"tc2 = ({NUMBER}) tnom = ({NUMBER})", text, "resbody")
+    head_tc1, head_tc2 = number_after(rf"\.model reshead r tc1 = ({NUMBER}) tc2 = ({NUMBER})", text, "reshead")
+    body_tc1 = base - per_sheet * sheet
+    print(f"body tc1 {body_tc1:.3e}/K, tc2 {body_tc2:.2e}/K2; head tc1 {head_tc1:.2e}/K")
+    assert body_tc1 == pytest.approx(-2.47e-3)
+
+    for temp in (-40, 27, 125):
+        delta = temp - tnom
+        ohms = counts[1] * (body * (1 + body_tc1 * delta + body_tc2 * delta ** 2)
+                            + 2 * head * (1 + head_tc1 * delta + head_tc2 * delta ** 2))
+        print(f"{temp} C: {ohms / 1e3:.2f} kohm with the model card's coefficients")
+        assert 30 < ohms / 1e3 < 50
+
+
+def test_resistor_mismatch_from_matching_constants(simulate):
+    # Scale the kit's body and head matching to a ratio of two chains of equal segments
+    width, length, counts = resistor_chains("resistor_ds")
+    body, head = xhigh_segment(width, length)
+    body_mm = kit_parameter("sw_mm_sky130_fd_pr__res_xhigh_po")
+    head_mm = kit_parameter("sw_mm_sky130_fd_pr__res_generic_po_head")
+    segment_sigma = math.hypot(body * body_mm / math.sqrt(width * length), 2 * head * head_mm / math.sqrt(width))
+    segments = counts[1]
+    sigma_hand_pct = 100 * math.sqrt(2) * segment_sigma * math.sqrt(segments) / (segments * (body + 2 * head))
+    print(f"body {body_mm:g}, head {head_mm:g}: ratio sigma {sigma_hand_pct:.3f} %")
+
+    runs = simulate("resistor_r", RES_FIGURES, SAMPLES)
+    sigma_pct = statistics.stdev(run["ratio_err_pct"] for run in runs)
+    print(f"{len(runs)} samples: ratio sigma {sigma_pct:.3f} %")
+    assert 0.6 < sigma_pct / sigma_hand_pct < 1.5
+
+
+PNP_FIGURES = ("vbe_mv", "dvbe_mv", "ideal_mv", "dvbe_err_pct", "density_dvbe_mv")
+BOLTZMANN_EV = 8.617333262e-5
+
+
+def pnp_card() -> dict[str, float]:
+    """Saturation current, gain and temperature terms of the 3.40 um pnp from the kit's card."""
+    text = kit_model_text("models_bjt.spice")
+    block = text[text.index(".subckt  sky130_fd_pr__pnp_05v5_W3p40L3p40 "):]
+    block = block[:block.index(".ends")]
+    values = {}
+    for name, pattern in (("dkis", r"dkispp5x = ([0-9.e+-]+)"), ("dkbf", r"dkbfpp5x = ([0-9.e+-]+)"),
+                          ("is", r"\+ is = '([0-9.e+-]+)\*"), ("bf", r"\+ bf = '([0-9.e+-]+)\*"),
+                          ("tref", r"tref = ([0-9.]+)"), ("eg", r"eg = ([0-9.]+)"),
+                          ("xti", r"xti = '([0-9.]+)\*")):
+        (values[name],) = number_after(pattern, block, name)
+    return values
+
+
+def test_pnp_vbe_from_saturation_current(simulate):
+    # Scale the card's Is from its reference temperature to 27 C and solve for 1 uA of emitter current
+    card = pnp_card()
+    temp, tref = 300.15, card["tref"] + 273.15
+    thermal = BOLTZMANN_EV * temp
+    saturation = card["is"] * card["dkis"] * (temp / tref) ** card["xti"] * math.exp(
+        card["eg"] / BOLTZMANN_EV * (1 / tref - 1 / temp))
+    gain = card["bf"] * card["dkbf"]
+    collector = 1e-6 * gain / (1 + gain)
+    hand_mv = 1e3 * thermal * math.log(collector / saturation)
+    print(f"Is {saturation:.3e} A at 27 C, beta {gain:.2f}: Vbe {hand_mv:.2f} mV")
+
+    schematic = simulate("pnp3x3_vbe", PNP_FIGURES, schematic=True)[0]
+    print(f"Vbe {schematic['vbe_mv']:.2f} mV on the schematic")
+    assert schematic["vbe_mv"] == pytest.approx(hand_mv, rel=0.02)
+
+
+def test_pnp_dvbe_against_thermal_voltage(simulate):
+    # Compare with kT/q ln 8 at 27 C, 53.7 mV
+    ideal_mv = 1e3 * BOLTZMANN_EV * 300.15 * math.log(8)
+    schematic = simulate("pnp3x3_vbe", PNP_FIGURES, schematic=True)[0]
+    print(f"kT/q ln 8 = {ideal_mv:.3f} mV by hand, {schematic['ideal_mv']:.3f} mV printed by the bench")
+    assert schematic["ideal_mv"] == pytest.approx(ideal_mv, rel=1e-4)
+    assert ideal_mv == pytest.approx(53.7, abs=0.1)
+
+    # Expect the group a little above, because its current gain is lower at an eighth of the density
+    excess = schematic["dvbe_mv"] / ideal_mv - 1
+    print(f"dVbe {schematic['dvbe_mv']:.3f} mV on the schematic, {100 * excess:+.3f} % from kT/q ln 8")
+    assert 0 < excess < 0.03
+    assert schematic["dvbe_err_pct"] == pytest.approx(100 * (schematic["dvbe_mv"] / schematic["ideal_mv"] - 1),
+                                                      abs=1e-3)
+
+    # Check that equal density leaves nothing on the schematic and little after extraction
+    extracted = simulate("pnp3x3_vbe", PNP_FIGURES)[0]
+    print(f"equal density: {schematic['density_dvbe_mv']:.2e} mV on the schematic, "
+          f"{extracted['density_dvbe_mv']:.4f} mV extracted")
+    assert abs(schematic["density_dvbe_mv"]) < 1e-3
+    assert abs(extracted["density_dvbe_mv"]) < 0.1
+
+
+def test_pnp_mismatch_from_matching_constants(simulate):
+    # Add the Is and gain matching of one unit, then of the unit against the mean of eight
+    card = pnp_card()
+    saturation_mm = 0.13 * kit_parameter("sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is")
+    gain_mm = 0.45 * kit_parameter("sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_bf")
+    gain = card["bf"] * card["dkbf"]
+    unit = math.hypot(saturation_mm, gain_mm / (1 + gain))
+    sigma_hand_mv = 1e3 * BOLTZMANN_EV * 300.15 * unit * math.sqrt(1 + 1 / 8)
+    print(f"Is {100 * saturation_mm:.3f} %, gain {100 * gain_mm:.2f} %: sigma {sigma_hand_mv:.4f} mV")
+
+    runs = simulate("pnp3x3_vbe", PNP_FIGURES, SAMPLES)
+    sigma_mv = statistics.stdev(run["density_dvbe_mv"] for run in runs)
+    print(f"{len(runs)} samples: sigma {sigma_mv:.4f} mV at equal density")
+    assert 0.7 < sigma_mv / sigma_hand_mv < 1.4

@@ -10,14 +10,14 @@ import klayout.db as kdb
 import pytest
 
 from aster_tiles.build import read_cells
-from aster_tiles.cells import diffpair, mirror
+from aster_tiles.cells import diffpair, mirror, pnp, resistor
 from aster_tiles.cells.array import build_layout
 from aster_tiles.checks.centroid import (CENTROID_LIMIT, CentroidError, check_cell, check_file, check_order,
-                                         main, read_order, ring_complete, worst_group)
+                                         format_order, main, read_order, ring_complete, worst_group)
 from aster_tiles.checks.layout import load
-from aster_tiles.params import DiffPair, Mirror
+from aster_tiles.params import DiffPair, Mirror, PnpArray, Resistor
 from aster_tiles.place import DUMMY
-from aster_tiles.route import Plate, Unit
+from aster_tiles.route import Chain, Plate, Segment, Unit
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = [ROOT / "tests" / "cases" / "grid.toml", ROOT / "cells.toml"]
@@ -62,6 +62,24 @@ def test_built_orders_read_back(built_cells):
         print(f"{name}: {len(order)} x {len(order[0])} sites read")
         assert len(order) == rows
         assert order == cell.pattern
+
+
+def test_built_resistor_reads_back(built_cells):
+    cell = built_cells["resistor_ds"]
+    result = check_file(BUILT / "resistor_ds.gds", cell)
+    show(result)
+    assert result.passed
+    assert result.order == cell.pattern
+    assert format_order(result.order)[0].startswith("row  0: . A B B A A B B A")
+
+
+def test_built_pnp_reads_back(built_cells):
+    result = check_file(BUILT / "pnp3x3_ds.gds", built_cells["pnp3x3_ds"])
+    show(result)
+    assert result.passed
+    assert result.order == [["E8", "E8", "E8"], ["E8", "E1", "E8"], ["E8", "E8", "E8"]]
+    assert result.worst == 0
+    assert result.ring is None and "    dummy ring: none asked" in result.report()
 
 
 # Layouts with a changed grid
@@ -147,6 +165,80 @@ def test_unit_of_no_group_fails(tmp_path):
                                    "(gate ga, source/drain db, s)"]
     with pytest.raises(CentroidError, match="unclassifiable"):
         read_order(layout, cell)
+
+
+def resistor_cell(name):
+    return resistor.make(name, Resistor(width=0.35, length=0.51, segments=4, resistors=2))
+
+
+def pnp_cell(name, dummy_ring=0):
+    return pnp.make(name, PnpArray(device="pnp_05v5_W0p68L0p68", dummy_ring=dummy_ring))
+
+
+def test_swapped_resistor_segments_fail_on_order(tmp_path):
+    cell = resistor_cell("res_swap")
+    row = cell.grid[0]
+    row[1], row[2] = row[2], row[1]
+    result = check_cell(write(cell, tmp_path), cell)
+    show(result)
+    assert not result.passed and not result.unclassified
+    assert result.mismatches == ["row 0, column 1: read B, pattern has A",
+                                 "row 0, column 2: read A, pattern has B"]
+
+
+def test_crossed_resistor_link_fails(tmp_path):
+    cell = resistor_cell("res_cross")
+    row = cell.grid[0]
+
+    # Hand the first A segment's top link to B and the first B segment's to A
+    row[1], row[2] = Segment(row[1].bottom, row[2].top), Segment(row[2].bottom, row[1].top)
+    result = check_cell(write(cell, tmp_path), cell)
+    show(result)
+    assert not result.passed
+    assert result.order == [[DUMMY] + ["?"] * 8 + [DUMMY]]
+    assert "row 0, column 1: unclassifiable, the chain from p1 ends on n2, not n1" in result.unclassified
+    assert "row 0, column 2: unclassifiable, the chain from p2 ends on n1, not n2" in result.unclassified
+
+
+def test_segment_outside_every_chain_fails(tmp_path):
+    cell = resistor_cell("res_loose")
+    cell.grid[0][0] = Segment("b", "n1")
+    result = check_cell(write(cell, tmp_path), cell)
+    show(result)
+    assert not result.passed
+    assert result.unclassified == ["row 0, column 0: unclassifiable, no chain from a port reaches it"]
+    assert result.order[0][1:] == cell.pattern[0][1:]
+
+
+def test_swapped_pnp_centre_fails_on_order(tmp_path):
+    cell = pnp_cell("pnp_swap")
+    cell.grid[1][1], cell.grid[0][0] = cell.groups["E8"], cell.groups["E1"]
+    result = check_cell(write(cell, tmp_path), cell)
+    show(result)
+    assert not result.passed and not result.unclassified
+    assert result.mismatches == ["row 0, column 0: read E1, pattern has E8",
+                                 "row 1, column 1: read E8, pattern has E1"]
+    assert result.worst_group == "E1" and result.worst == 1
+
+
+def test_pnp_unit_on_the_dummy_ring_fails(tmp_path):
+    cell = pnp_cell("pnp_ring_unit", dummy_ring=1)
+    cell.grid[0][2] = cell.groups["E8"]
+    result = check_cell(write(cell, tmp_path), cell)
+    show(result)
+    assert not result.passed
+    assert result.ring is False
+    assert result.mismatches == ["row 0, column 2: read E8, pattern has dummy"]
+
+
+def test_ring_rule_only_where_asked():
+    core = grid_of("ABA", "BAB", "ABA")
+    free = check_order("grid", core, core, ["A", "B"], ring_asked=False)
+    show(free)
+    assert free.passed and free.ring is None
+    assert "    dummy ring: none asked" in free.report()
+    asked = check_order("grid", core, core, ["A", "B"])
+    assert not asked.passed and asked.ring is False
 
 
 # Limits on name grids
@@ -407,6 +499,79 @@ def test_stacked_units_fail(tmp_path):
     show(result)
     assert not result.passed
     assert result.errors == ["several units placed at row 1, column 1"]
+
+
+def series_row(tmp_path, name, segments):
+    """A GDS of poly segments 2 um apart whose ends are port labels or unlabelled nets on met2 bars."""
+    layout = kdb.Layout()
+    layout.dbu = DBU
+    unit = layout.create_cell(f"{name}_unit")
+    top = layout.create_cell(name)
+
+    def paint(cell, layer, box):
+        cell.shapes(layout.layer(*layer)).insert(um_box(*box))
+
+    # Draw a segment with licon and li on both ends
+    paint(unit, (66, 20), (0, 0, 0.4, 4))
+    paint(unit, (66, 13), (0, 1, 0.4, 3))
+    for y in (0.4, 3.6):
+        paint(unit, (66, 44), (0.1, y - 0.1, 0.3, y + 0.1))
+        paint(unit, (67, 20), (0.05, y - 0.15, 0.35, y + 0.15))
+
+    # Label port ends and drop the others to one met2 bar a net
+    bars = {}
+    for col, ends in enumerate(segments):
+        x = col * 2.0
+        top.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(x, 0)))
+        for net, (y, dx) in zip(ends, ((0.4, 0.1), (3.6, 0.3))):
+            if not net.startswith("x"):
+                top.shapes(layout.layer(67, 5)).insert(kdb.DText(net, kdb.DTrans(x + 0.2, y)))
+                continue
+            bar = bars.setdefault(net, [-1.0 - 0.5 * len(bars), []])
+            bar[1].append(x + dx)
+            paint(top, (67, 44), (x + dx - 0.05, y - 0.05, x + dx + 0.05, y + 0.05))
+            paint(top, (68, 20), (x + dx - 0.05, bar[0] - 0.1, x + dx + 0.05, y + 0.05))
+            paint(top, (68, 44), (x + dx - 0.05, bar[0] - 0.05, x + dx + 0.05, bar[0] + 0.05))
+    for y, xs in bars.values():
+        paint(top, (69, 20), (min(xs) - 0.1, y - 0.1, max(xs) + 0.1, y + 0.1))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def series_cell(name):
+    return SimpleNamespace(name=name, unit_name=f"{name}_unit", pattern=[[DUMMY, "A", "A", DUMMY]],
+                           groups={"A": Chain("p1", "n1"), DUMMY: Chain("b", "b")})
+
+
+def test_synthetic_series_row_reads_back(tmp_path):
+    cell = series_cell("series_clean")
+    path = series_row(tmp_path, cell.name, [("b", "b"), ("p1", "x1"), ("n1", "x1"), ("b", "b")])
+    result = check_file(path, cell)
+    show(result)
+    assert result.passed
+
+
+def test_branch_in_a_chain_fails(tmp_path):
+    cell = series_cell("series_branch")
+    path = series_row(tmp_path, cell.name, [("b", "x2"), ("p1", "x1"), ("n1", "x1"), ("x2", "x1")])
+    result = check_file(path, cell)
+    show(result)
+    assert not result.passed
+    branch = "unclassifiable, an end shares an unlabelled net with 2 other segment ends"
+    assert result.unclassified == ["row 0, column 0: unclassifiable, no chain from a port reaches it"] + \
+        [f"row 0, column {col}: {branch}" for col in (1, 2, 3)]
+
+
+def test_chain_that_stops_early_fails(tmp_path):
+    cell = series_cell("series_open")
+    path = series_row(tmp_path, cell.name, [("b", "b"), ("p1", "x1"), ("x2", "x1"), ("n1", "b")])
+    result = check_file(path, cell)
+    show(result)
+    assert not result.passed
+    assert result.unclassified == ["row 0, column 1: unclassifiable, the chain from p1 stops at an unlabelled net",
+                                   "row 0, column 2: unclassifiable, the chain from p1 stops at an unlabelled net",
+                                   "row 0, column 3: unclassifiable, no chain from a port reaches it"]
 
 
 # Unreadable inputs

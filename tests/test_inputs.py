@@ -125,7 +125,7 @@ def test_device_copy_without_end(tmp_path):
 GRID_CASES = [
     pytest.param("no_cell.toml", ValueError, None, "no [[cell]]", id="no_cell"),
     pytest.param("missing_kind.toml", ParamError, "kind", "missing", id="missing_kind"),
-    pytest.param("unknown_kind.toml", ParamError, "kind", "resistor", id="unknown_kind"),
+    pytest.param("unknown_kind.toml", ParamError, "kind", "inductor", id="unknown_kind"),
     pytest.param("unknown_key.toml", ParamError, None, "finger", id="unknown_key"),
     pytest.param("unknown_key_ring.toml", ParamError, None, "widht", id="unknown_key_ring"),
     pytest.param("duplicate_name.toml", ValueError, None, "pair", id="duplicate_name"),

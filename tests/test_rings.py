@@ -331,6 +331,56 @@ def test_every_built_cell_passes():
     assert not failed, failed
 
 
+@pytest.fixture(scope="module")
+def built_cells():
+    return {item.name: item for item in read_cells(TABLES)}
+
+
+def unit_taps(layout, unit_name):
+    """Merged taps that lie wholly inside a placement of the unit."""
+    boxes = [kdb.DBox(*p.box) for p in layout.placements if p.cell == unit_name]
+    return [piece for piece in layout.region("tap").merged().each()
+            if any(piece.to_dtype(layout.dbu).bbox().inside(box) for box in boxes)]
+
+
+def test_built_pnp_passes_with_unit_taps_ignored(built_cells):
+    item = built_cells["pnp3x3_ds"]
+    taps = unit_taps(load(BUILT / "pnp3x3_ds.gds", item.name), item.unit_name)
+    print(f"{len(taps)} base and collector ring taps inside the units")
+    assert len(taps) == 18
+    result = rings.check_cell(item, BUILT)
+    print(result.line())
+    assert result.passed, result.problems
+    assert result.net == "c"
+
+
+def test_tap_across_a_unit_edge_fails(tmp_path, built_cells):
+    item = built_cells["pnp3x3_ds"]
+    layout = kdb.Layout()
+    layout.read(str(BUILT / "pnp3x3_ds.gds"))
+    top = layout.top_cell()
+
+    # Draw a p+ tap across the right edge of the left unit of the middle row, clear of its collector ring
+    units = sorted((p for p in load(BUILT / "pnp3x3_ds.gds").placements if p.cell == item.unit_name),
+                   key=lambda p: (p.y, p.x))
+    x1, y1, x2, y2 = units[3].box
+    middle = (y1 + y2) / 2
+    tap = kdb.DBox(x2 - 0.06, middle - 0.15, x2 + 0.2, middle + 0.15)
+    top.shapes(layout.layer(*LAYERS["tap"])).insert(tap)
+    top.shapes(layout.layer(*LAYERS["psdm"])).insert(tap.enlarged(0.125, 0.125))
+    layout.write(str(tmp_path / "pnp3x3_ds.gds"))
+
+    result = rings.check_cell(item, tmp_path)
+    print(result.line())
+    assert result.problems == [f"tap at ({x2 + 0.07:.3f}, {middle:.3f}) is not part of the ring"]
+
+
+def test_built_resistor_passes(built_cells):
+    result = rings.check_cell(built_cells["resistor_ds"], BUILT)
+    print(result.line())
+    assert result.passed, result.problems
+
+
 def test_reader_sees_the_synthetic_ring(tmp_path):
     layout = load(draw(tmp_path), "ring_test")
     assert layout.port_net("b").cluster_id == layout.net_at("tap", 0.25, 3.5).cluster_id

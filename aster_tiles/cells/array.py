@@ -34,6 +34,7 @@ class ArrayCell:
 
     stack = MOS_STACK
     tap_strips = True
+    dummy_ring_asked = True
 
     @property
     def unit_name(self) -> str:

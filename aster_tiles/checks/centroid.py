@@ -11,13 +11,14 @@ import klayout.db as kdb
 
 from aster_tiles.checks.layout import Layout, LayoutError, cell_arguments, load
 from aster_tiles.place import DUMMY, dummy_ring_complete, worst_centroid_offset
-from aster_tiles.route import Plate, Unit
+from aster_tiles.route import Bipolar, Chain, Plate, Unit
 
 # A group centroid passes while it lies less than this many placement steps from the array centre
 CENTROID_LIMIT = Fraction(1)
 
 EMPTY = "-"
 UNKNOWN = "?"
+UNLABELLED = "unlabelled net"
 SHORT = {DUMMY: ".", EMPTY: EMPTY, UNKNOWN: UNKNOWN}
 
 
@@ -36,6 +37,7 @@ class Result:
     worst_group: str | None = None
     single: bool = False
     ring: bool | None = None
+    ring_asked: bool = True
 
     @property
     def passed(self) -> bool:
@@ -52,6 +54,8 @@ class Result:
                          f"limit below {CENTROID_LIMIT}")
         if self.ring is not None:
             lines.append(f"    dummy ring: {'complete' if self.ring else 'INCOMPLETE'}")
+        elif not self.ring_asked:
+            lines.append("    dummy ring: none asked")
         reasons = list(self.errors)
         if self.unclassified:
             units = sum(site != EMPTY for row in self.order for site in row)
@@ -89,8 +93,12 @@ def group_keys(cell) -> dict[tuple, str]:
             key = ("plate", unit.top, unit.bottom)
         elif isinstance(unit, Unit):
             key = ("mos", unit.gate, frozenset((unit.source, unit.drain)))
+        elif isinstance(unit, Bipolar):
+            key = ("bipolar", unit.emitter, unit.base)
+        elif isinstance(unit, Chain):
+            key = ("chain", unit.first, unit.last)
         else:
-            raise CentroidError(f"group {name} is neither a transistor nor a capacitor unit")
+            raise CentroidError(f"group {name} is no transistor, capacitor, bipolar or resistor unit")
         if key in keys:
             raise CentroidError(f"groups {keys[key]} and {name} have the same nets")
         keys[key] = name
@@ -98,7 +106,7 @@ def group_keys(cell) -> dict[tuple, str]:
     if not kinds:
         raise CentroidError("the cell table gives no groups")
     if len(kinds) != 1:
-        raise CentroidError("groups mix transistor and capacitor units")
+        raise CentroidError(f"groups mix unit kinds ({', '.join(sorted(kinds))})")
     return keys
 
 
@@ -119,14 +127,14 @@ class NetNamer:
             elif labels:
                 self.names[net.cluster_id] = "short of " + "+".join(labels)
             else:
-                self.names[net.cluster_id] = "unlabelled net"
+                self.names[net.cluster_id] = UNLABELLED
         return self.names[net.cluster_id]
 
 
-def shapes_in(layout: Layout, layer: str, boxes: list[tuple]) -> list[list[tuple[float, float]]]:
-    """Probe points of a layer's polygons, sorted into the unit boxes that hold them."""
+def shapes_in(layout: Layout, region: kdb.Region, boxes: list[tuple]) -> list[list[tuple[float, float]]]:
+    """Probe points of a region's polygons, sorted into the unit boxes that hold them."""
     found: list[list[tuple[float, float]]] = [[] for _ in boxes]
-    for polygon in layout.region(layer).each_merged():
+    for polygon in region.each_merged():
         x, y = interior_point(polygon, layout.dbu)
         for index, (x1, y1, x2, y2) in enumerate(boxes):
             if x1 < x < x2 and y1 < y < y2:
@@ -145,11 +153,21 @@ def unit_key(layout: Layout, namer: NetNamer, kind: str, probes: dict) -> tuple[
         if len(tops) != 1 or len(bottoms) != 1:
             return None, f"plates on several nets (top {sorted(tops)}, bottom {sorted(bottoms)})"
         return ("plate", tops.pop(), bottoms.pop()), ""
+    if kind == "bipolar":
+        if not probes["emitter"]:
+            return None, "no emitter diffusion"
+        if not probes["base"]:
+            return None, "no n+ base tap"
+        emitters = {namer(layout.net_at("sd", x, y)) for x, y in probes["emitter"]}
+        bases = {namer(layout.net_at("tap", x, y)) for x, y in probes["base"]}
+        if len(emitters) != 1 or len(bases) != 1:
+            return None, f"terminals on several nets (emitter {sorted(emitters)}, base {sorted(bases)})"
+        return ("bipolar", emitters.pop(), bases.pop()), ""
     if not probes["gate"]:
         return None, "no gate"
     gate_nets = {}
     for x, y in probes["gate"]:
-        net = layout.net_at("poly", x, y)
+        net = layout.net_at("poly_wire", x, y)
         gate_nets[net.cluster_id if net else None] = namer(net)
     if len(gate_nets) != 1:
         return None, f"gates on {len(gate_nets)} nets ({', '.join(sorted(gate_nets.values()))})"
@@ -159,9 +177,108 @@ def unit_key(layout: Layout, namer: NetNamer, kind: str, probes: dict) -> tuple[
     return ("mos", next(iter(gate_nets.values())), strips), ""
 
 
+def probe_regions(layout: Layout, kind: str) -> dict[str, kdb.Region]:
+    """The regions whose pieces inside a unit box carry that unit's nets."""
+    if kind == "plate":
+        return {"capm": layout.region("capm")}
+    if kind == "bipolar":
+        # Leave the p+ collector rings out, because they are the substrate and carry no group net
+        return {"emitter": layout.region("sd") - layout.region("tap"),
+                "base": layout.region("tap") & layout.region("nsdm")}
+    return {"gate": layout.region("gate"), "sd": layout.region("sd")}
+
+
+def walk_chains(layout: Layout, namer: NetNamer, keys: dict[tuple, str],
+                ends: list[list[tuple[float, float]]]) -> list[tuple[str | None, str]]:
+    """Group of every resistor segment, read by following each chain from its first port, or None and why."""
+    reasons: dict[int, str] = {}
+    claims: dict[int, list[str]] = {index: [] for index in range(len(ends))}
+
+    # Read the two end nets of every segment
+    nets: dict[int, kdb.Net] = {}
+    segment_nets: dict[int, tuple[int, int]] = {}
+    at_net: dict[int, list[int]] = {}
+    for index, points in enumerate(ends):
+        if len(points) != 2:
+            reasons[index] = f"{len(points)} poly ends in the segment box, two expected"
+            continue
+        probed = [layout.net_at("poly_wire", x, y) for x, y in points]
+        if None in probed:
+            reasons[index] = "a poly end is on no net"
+            continue
+        for net in probed:
+            nets[net.cluster_id] = net
+            at_net.setdefault(net.cluster_id, []).append(index)
+        segment_nets[index] = (probed[0].cluster_id, probed[1].cluster_id)
+
+    def other_end(index: int, net: int) -> int:
+        first, last = segment_nets[index]
+        return last if first == net else first
+
+    # Mark every segment that meets a branch
+    for net, indices in at_net.items():
+        if len(indices) >= 3 and namer(nets[net]) == UNLABELLED:
+            reason = f"an end shares an unlabelled net with {len(indices) - 1} other segment ends"
+            for index in indices:
+                reasons.setdefault(index, reason)
+
+    for (_, first, last), group in keys.items():
+        # Take segments with both ends on the port of a group that starts and ends there
+        if first == last:
+            for index, pair in segment_nets.items():
+                if all(namer(nets[net]) == first for net in pair):
+                    claims[index].append(group)
+            continue
+
+        # Follow the chain from its first port
+        start = layout.port_net(first).cluster_id
+        leaving = at_net.get(start, [])
+        if len(leaving) != 1:
+            for index in leaving:
+                reasons.setdefault(index, f"port {first} meets {len(leaving)} segment ends")
+            continue
+        path = [leaving[0]]
+        net = other_end(path[0], start)
+        failure = ""
+        while namer(nets[net]) == UNLABELLED:
+            onward = [index for index in at_net[net] if index != path[-1]]
+            if not onward:
+                failure = f"the chain from {first} stops at an unlabelled net"
+                break
+            if len(onward) > 1:
+                failure = f"the chain from {first} branches at an unlabelled net"
+                break
+            path.append(onward[0])
+            net = other_end(onward[0], net)
+        if not failure and namer(nets[start]) != first:
+            failure = f"port {first} lies on a {namer(nets[start])}"
+        elif not failure and namer(nets[net]) != last:
+            failure = f"the chain from {first} ends on {namer(nets[net])}, not {last}"
+        for index in path:
+            if failure:
+                reasons.setdefault(index, failure)
+            else:
+                claims[index].append(group)
+
+    # Give each segment its one group
+    found = []
+    for index in range(len(ends)):
+        if index in reasons:
+            found.append((None, reasons[index]))
+        elif len(claims[index]) == 1:
+            found.append((claims[index][0], ""))
+        elif claims[index]:
+            found.append((None, f"on the chains of {' and '.join(claims[index])}"))
+        else:
+            found.append((None, "no chain from a port reaches it"))
+    return found
+
+
 def describe(key: tuple) -> str:
     if key[0] == "plate":
         return f"top {key[1]}, bottom {key[2]}"
+    if key[0] == "bipolar":
+        return f"emitter {key[1]}, base {key[2]}"
     return f"gate {key[1]}, source/drain {', '.join(sorted(key[2]))}"
 
 
@@ -192,18 +309,25 @@ def read_sites(layout: Layout, cell) -> tuple[list[list[str]], list[str]]:
 
     # Probe each unit's nets
     boxes = [p.box for p in placements]
-    layers = ("capm",) if kind == "plate" else ("gate", "sd")
-    probes = {layer: shapes_in(layout, layer, boxes) for layer in layers}
     namer = NetNamer(layout)
+    if kind == "chain":
+        found = walk_chains(layout, namer, keys, shapes_in(layout, layout.region("poly_wire"), boxes))
+    else:
+        probes = {name: shapes_in(layout, region, boxes) for name, region in probe_regions(layout, kind).items()}
+        found = []
+        for index in range(len(placements)):
+            key, reason = unit_key(layout, namer, kind, {name: probes[name][index] for name in probes})
+            if key is not None and key in keys:
+                found.append((keys[key], ""))
+            else:
+                found.append((None, f"nets match no group ({describe(key)})" if key is not None else reason))
+
+    # Fill the sites
     problems = []
-    for index, (row, col) in enumerate(where):
-        key, reason = unit_key(layout, namer, kind, {layer: probes[layer][index] for layer in layers})
-        if key is not None and key in keys:
-            sites[row][col] = keys[key]
-            continue
-        sites[row][col] = UNKNOWN
-        reason = f"nets match no group ({describe(key)})" if key is not None else reason
-        problems.append(f"row {row}, column {col}: unclassifiable, {reason}")
+    for (row, col), (group, reason) in zip(where, found):
+        sites[row][col] = UNKNOWN if group is None else group
+        if group is None:
+            problems.append(f"row {row}, column {col}: unclassifiable, {reason}")
     return sites, problems
 
 
@@ -240,9 +364,10 @@ def compare(order: list[list[str]], pattern: list[list[str]]) -> list[str]:
             for row in range(shape[0]) for col in range(shape[1]) if order[row][col] != pattern[row][col]]
 
 
-def check_order(name: str, order: list[list[str]], pattern: list[list[str]], groups) -> Result:
+def check_order(name: str, order: list[list[str]], pattern: list[list[str]], groups,
+                ring_asked: bool = True) -> Result:
     """Judge an order read back against the pattern, the centroid limit and the dummy ring."""
-    result = Result(name, order=order)
+    result = Result(name, order=order, ring_asked=ring_asked)
     result.mismatches = compare(order, pattern)
     if sum(len(row) for row in pattern) == 1:
         result.single = True
@@ -260,6 +385,8 @@ def check_order(name: str, order: list[list[str]], pattern: list[list[str]], gro
                                  f"off centre, limit below {CENTROID_LIMIT}")
 
     # Check the dummy ring
+    if not ring_asked:
+        return result
     result.ring = ring_complete(order)
     if not result.ring:
         result.errors.append("dummy ring incomplete")
@@ -270,9 +397,10 @@ def check_cell(layout: Layout, cell) -> Result:
     """Order, centroids and dummy ring of one cell read back from its layout."""
     try:
         order, problems = read_sites(layout, cell)
-    except CentroidError as error:
+    except (CentroidError, LayoutError) as error:
         return Result(cell.name, errors=[str(error)])
-    result = check_order(cell.name, order, cell.pattern, cell.groups)
+    ring_asked = getattr(cell, "dummy_ring_asked", True)
+    result = check_order(cell.name, order, cell.pattern, cell.groups, ring_asked)
     result.unclassified = problems
     return result
 

@@ -16,6 +16,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly_res": (66, 13),
     "licon": (66, 44),
     "li": (67, 20),
     "mcon": (67, 44),
@@ -172,8 +173,10 @@ def load(path: str | Path, name: str | None = None) -> Layout:
     layout = _read(path)
     top = _top(layout, path, name)
     placements = _placements(layout, top)
-    top.flatten(-1, True)
+
+    # Read port labels before flattening, because kit cells carry terminal labels of their own
     labels = _labels(layout, top)
+    top.flatten(-1, True)
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     regions: dict[str, kdb.Region] = {}
@@ -182,11 +185,12 @@ def load(path: str | Path, name: str | None = None) -> Layout:
     texts = {layer: l2n.make_text_layer(layout.layer(number, datatype), f"{layer}_text")
              for layer, (number, datatype) in TEXTS.items()}
 
-    # Split diffusion at the gates and via3 at the MiM top plate. The gate layer is geometry only
-    # and joins no net, so probe poly for a gate's net.
+    # Split diffusion at the gates, poly at the resistor marker and via3 at the MiM top plate. The
+    # gate layer is geometry only and joins no net, so probe poly_wire for a gate's net.
     derived = {
         "sd": regions["diff"] - regions["poly"],
         "gate": regions["diff"] & regions["poly"],
+        "poly_wire": regions["poly"] - regions["poly_res"],
         "via3_m3": regions["via3"] - regions["capm"],
         "via3_capm": regions["via3"] & regions["capm"],
     }
@@ -194,10 +198,10 @@ def load(path: str | Path, name: str | None = None) -> Layout:
         l2n.register(region, layer)
         regions[layer] = region
 
-    chain = [("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"),
+    chain = [("sd", "licon"), ("tap", "licon"), ("poly_wire", "licon"), ("licon", "li"), ("li", "mcon"),
              ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
              ("met3", "via3_m3"), ("via3_m3", "met4"), ("capm", "via3_capm"), ("via3_capm", "met4")]
-    for layer in ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3",
+    for layer in ("sd", "tap", "poly_wire", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3",
                   "via3_m3", "met4", "capm", "via3_capm"):
         l2n.connect(regions[layer])
     for a, b in chain:

@@ -142,8 +142,15 @@ def check_ring(layout: Layout, cell) -> RingResult:
         problems.append("no tap, so no guard ring")
         return result
 
+    # Set aside taps wholly inside a unit, such as a pnp's own base and collector rings
+    units = [kdb.DBox(*p.box).to_itype(dbu) for p in layout.placements if p.cell == cell.unit_name]
+    pieces = [polygon for polygon in tap.each() if not any(polygon.bbox().inside(box) for box in units)]
+    if not pieces:
+        problems.append("no tap outside the units, so no guard ring")
+        return result
+
     # Take the largest tap as the ring
-    pieces = sorted(tap.each(), key=lambda polygon: polygon.bbox().area(), reverse=True)
+    pieces.sort(key=lambda polygon: polygon.bbox().area(), reverse=True)
     ring = kdb.Region(pieces[0])
     for stray in pieces[1:]:
         problems.append(f"tap at {where(stray, dbu)} is not part of the ring")

@@ -507,3 +507,106 @@ unit_w = 10.0
 unit_l = 3.0
 groups = {a = 6, c = 6}
 columns = 6
+
+# Resistor points span each kit width, the shortest and longest segment, one to four matched
+# resistors in both orders, the longest row and the widest ring.
+
+[[cell]]
+name = "resistor_01"
+kind = "resistor"
+width = 0.35
+length = 0.51
+segments = 1
+
+[[cell]]
+name = "resistor_02"
+kind = "resistor"
+width = 5.73
+length = 40.0
+segments = 2
+
+[[cell]]
+name = "resistor_03"
+kind = "resistor"
+width = 0.69
+length = 2.0
+segments = 4
+resistors = 2
+order = "abab"
+
+[[cell]]
+name = "resistor_04"
+kind = "resistor"
+width = 1.41
+length = 5.0
+segments = 3
+resistors = 2
+
+[[cell]]
+name = "resistor_05"
+kind = "resistor"
+width = 2.85
+length = 1.0
+segments = 2
+resistors = 4
+
+[[cell]]
+name = "resistor_06"
+kind = "resistor"
+width = 0.35
+length = 1.0
+segments = 32
+resistors = 2
+
+[[cell]]
+name = "resistor_07"
+kind = "resistor"
+width = 0.35
+length = 3.0
+segments = 5
+resistors = 3
+end_dummies = 4
+
+[[cell]]
+name = "resistor_08"
+kind = "resistor"
+width = 0.69
+length = 10.0
+segments = 8
+ring_width = 2.0
+ring_clearance = 5.0
+
+[[cell]]
+name = "resistor_09"
+kind = "resistor"
+width = 5.73
+length = 0.51
+segments = 1
+resistors = 2
+order = "abab"
+
+# pnp points cover both kit cells, with and without a ring of dummy units
+
+[[cell]]
+name = "pnp3x3_01"
+kind = "pnp3x3"
+device = "pnp_05v5_W3p40L3p40"
+
+[[cell]]
+name = "pnp3x3_02"
+kind = "pnp3x3"
+device = "pnp_05v5_W0p68L0p68"
+
+[[cell]]
+name = "pnp3x3_03"
+kind = "pnp3x3"
+device = "pnp_05v5_W3p40L3p40"
+dummy_ring = 1
+
+[[cell]]
+name = "pnp3x3_04"
+kind = "pnp3x3"
+device = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
+dummy_ring = 1
+ring_width = 1.0
+ring_clearance = 0.5

@@ -2,6 +2,6 @@
 
 [[cell]]
 name = "load"
-kind = "resistor"
+kind = "inductor"
 w = 1.0
 l = 0.5

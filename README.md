@@ -18,11 +18,15 @@ object gives the SPICE netlist that LVS compares against.
 | `mirror` | interdigitated mirror 1:M with the centroids of both sides on the row centre, dummy fingers at both ends, guard ring | `ref out s b` |
 | `guardring` | closed contacted tap ring, p+ in the substrate or n+ in an n-well, around one small device | `d g s b` |
 | `caparray` | `cap_mim_m3_1` unit capacitors in named groups, common-centroid, inside a ring of dummy units and a p+ guard ring | `G_top G_bot` for each group G, then `b` |
+| `resistor` | one to four matched `res_xhigh_po` resistors of series segments, interleaved in one row between dummy segments, p+ guard ring | `pK nK` for each resistor K, then `b` |
+| `pnp3x3` | nine `pnp_05v5` cells of the kit, the centre unit and the eight around it as one device, optional ring of dummy units, p+ guard ring | `e1 e8 base c` |
 
 Port `b` is the guard ring, which is also the body of every device inside. Dummy devices have their
 gate, source and drain on `b`. Unit A of the pair has gate `ga` and drain `da`. In the mirror, `ref`
 is the gate of every finger and the drain of the reference fingers. n devices sit in a p+ ring, p
-devices in an n+ ring inside one n-well. In `caparray`, both plates of every dummy unit are on `b`.
+devices in an n+ ring inside one n-well. In `caparray`, both plates of every dummy unit are on `b`,
+and in `resistor` both ends of every dummy segment. In `pnp3x3` the guard ring is the collector
+`c`, which is the substrate, and every dummy unit has its emitter and base on `c`.
 
 ## Building a cell
 
@@ -40,6 +44,13 @@ A capacitor array takes its unit plate and its groups with their unit counts:
 
 ```python
 caps = at.CapArray(unit_w=6.92, unit_l=6.92, groups={"cip": 8, "cin": 8, "ccp": 6, "ccn": 6}, columns=7)
+```
+
+A resistor takes its segment size and count, and a pnp array the kit cell:
+
+```python
+rc = at.Resistor(width=0.69, length=1.59, segments=8, resistors=2)   # two 40 kohm resistors, ABBA
+core = at.PnpArray(device="pnp_05v5_W3p40L3p40")
 ```
 
 A value the generator can't draw is refused with a `ParamError` that names the field:
@@ -68,6 +79,17 @@ odd group takes the centre site. The top plate rises on met4 to a via stack in t
 the bottom plate drops on met3 to its trunk in the channel below, and channels, column gaps and
 the spine offset keep 1.3 um of clear space to every plate, as the MiM rules require.
 
+A resistor row holds its segments at the kit generator's 0.48 um spacing. Matched resistors follow
+each other as ABBA (or ABAB when you ask), and a dummy segment stands at each end. Each resistor runs
+left to right, its segments joined alternately at the top and the bottom by met2 links, which share
+as few tracks as keep them apart. The four port trunks and the `b` trunk run the full width to their
+spines, as in the other cells.
+
+The pnp array places the kit's fixed `pnp_05v5` cell, as the kit's device generator does, in a unit
+that adds met1 pads over two base contacts. Emitters rise on met1 to the channel above each row and
+the base pads drop to the channel below. The collector rings of the kit cell tap the substrate,
+which the guard ring also ties to `c`.
+
 The library's own cells are listed in `tests/cases/grid.toml` (the parameter test grid) and in
 `cells.toml` (the datasheet instances). `make gds` builds them all.
 
@@ -87,6 +109,14 @@ The library's own cells are listed in `tests/cases/grid.toml` (the parameter tes
 | | `groups` | 2 to 8 lower-case names with 1 to 64 units, 64 in all | at most one odd count, which takes the centre site |
 | | `columns` | 0 (nearly square) or 1 to 16 | at most 16 rows follow |
 | | `dummy_ring` | 1 or 2 | |
+| `Resistor` | `width` | 0.35, 0.69, 1.41, 2.85 or 5.73 um | the kit's `res_xhigh_po` widths |
+| | `length` | 0.51 um to 40 um a segment, on a 10 nm grid | the kit allows 0.5 um, but the generator then draws a 0.34 um body, which fails P+poly.1a |
+| | `segments` | 1 to 32 a resistor, 64 in the row | |
+| | `resistors` | 1 to 4 | |
+| | `order` | `abba` or `abab` | ABAB of three or more resistors, and one segment each of three or more, are refused, because their centroids lie a step apart |
+| | `end_dummies` | 1 to 4 | at each end |
+| `PnpArray` | `device` | `pnp_05v5_W3p40L3p40` or `pnp_05v5_W0p68L0p68` | |
+| | `dummy_ring` | 0 or 1 | |
 | `GuardRing` | `tap` | `p` or `n` | must suit the devices inside |
 | | `width` | 0.45 um to 2 um | |
 | | `clearance` | 0.5 um to 5 um | |
@@ -116,7 +146,7 @@ classify.
 | check | what it proves | limit |
 |---|---|---|
 | `rings` | the tap of the guard ring is one closed rectangular loop around every other shape, it carries licon under li and mcon under met1 all round, it is one net with the body port label and no other, and its implant and well suit its kind | at most 1.0 um between neighbouring contacts, edge to edge along the ring |
-| `centroid` | each unit read back by its nets equals the pattern that the parameters asked for, each matched group's centroid lies on the array centre, and a full ring of dummies surrounds the array (both row ends for a one-row mirror) | less than one placement step along either axis |
+| `centroid` | each unit read back by its nets equals the pattern that the parameters asked for, each matched group's centroid lies on the array centre, and a full ring of dummies surrounds the array where the cell has one (both row ends for a one-row mirror or resistor) | less than one placement step along either axis |
 
 You can run either check alone on any cell table:
 
@@ -128,7 +158,35 @@ You can run either check alone on any cell table:
 The `centroid` check prints the order it read, top row first, with `.` for a dummy. Both checks
 also run inside `signoff run` on the planted faults, which they must catch: `ring_gap` (a 1 um break
 in every guard ring), `centroid_swap` (one A and one B unit of each pair trade places) and
-`caparray_swap` (the first units of the first two capacitor groups trade places).
+`caparray_swap` (the first units of the first two capacitor groups trade places), `resistor_swap`
+(the first segments of resistors A and B trade places) and `pnp_centre_swap` (the centre unit
+trades places with a corner unit).
+
+The `centroid` check reads a resistor segment by walking its chain. It starts at the port `pK`,
+follows the segments through their unlabelled links, and must end at `nK`. A pnp unit is read by its
+emitter and base nets.
+
+## Datasheet rows
+
+`signoff run signoff/primitives.toml` holds each datasheet instance of `cells.toml` to its rows at
+the 13 corners, on the extracted netlist. The rows of the resistor and the pnp array read as
+follows in the run that signed them off (`SIGNOFF PASS`, worst of the 13 corners, or of 40
+mismatch samples at tt, 1.8 V, 27 C).
+
+| row | what it measures | worst | limit |
+|---|---|---|---|
+| `resistor_ra_kohm`, `resistor_rb_kohm` | each resistor end to end, 0.1 V across it | 40.23 kohm to 40.48 kohm | 30 kohm to 50 kohm |
+| `resistor_ratio_err` | RA / RB - 1 | 0.0013 % | -0.5 % to 0.5 % |
+| `resistor_ratio_3sigma` | RA / RB - 1, mean plus and minus 3 sigma | -5.2 % to 6.2 % | -10 % to 10 % |
+| `pnp3x3_vbe` | Vbe of the centre unit at 1 uA | 484 mV to 805 mV | 450 mV to 850 mV |
+| `pnp3x3_dvbe_err` | Vbe(e1) - Vbe(e8) at 1 uA each, against kT/q ln 8 | +1.21 % to +1.37 % | -2 % to 2 % |
+| `pnp3x3_density_dvbe` | Vbe(e1) - Vbe(e8) at 1 uA and 8 uA | -0.014 mV | -0.5 mV to 0.5 mV |
+| `pnp3x3_density_dvbe_3sigma` | the same, mean plus and minus 3 sigma | -0.25 mV to 0.21 mV | -0.5 mV to 0.5 mV |
+
+ngspice leaves the temperature coefficient of the `res_xhigh_po` body out, so the simulated
+resistance barely moves with temperature. The design review (P5) gives the values that the kit's
+model card asks for. `scripts/res_corners` and `scripts/cap_corners` run the resistor and capacitor
+instances at the kit's resistor and MiM corners, which the locked corners never set.
 
 ## Tools
 
