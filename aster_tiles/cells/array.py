@@ -62,6 +62,11 @@ class ArrayCell:
         tcl.raw(f"cellname rename $dev {self.unit_name}")
         tcl.raw(f"load {self.unit_name}")
         tcl.raw("snap internal")
+        self.save_unit(tcl)
+        return tcl.text()
+
+    def save_unit(self, tcl: Tcl) -> None:
+        """Record the unit's bounding box in internal units, save it and end the script."""
         tcl.raw("select top cell")
         tcl.comment("Record the bounding box in internal units")
         tcl.raw(f"set handle [open {self.unit_name}.bbox w]")
@@ -70,7 +75,6 @@ class ArrayCell:
         tcl.raw(f"save {self.unit_name}")
         tcl.raw("puts ASTER_DONE")
         tcl.raw("quit -noprompt")
-        return tcl.text()
 
     def net_order(self) -> list[str]:
         return [p for p in self.ports if p != self.body] + [self.body]

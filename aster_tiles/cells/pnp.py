@@ -65,13 +65,7 @@ class PnpCell(ArrayCell):
             x, y = (pad[0] + pad[2]) // 2, (pad[1] + pad[3]) // 2
             tcl.paint("viali", centred(x, y, MCON, MCON))
             tcl.paint("metal1", pad)
-        tcl.raw("select top cell")
-        tcl.raw(f"set handle [open {self.unit_name}.bbox w]")
-        tcl.raw("puts $handle [box values]")
-        tcl.raw("close $handle")
-        tcl.raw(f"save {self.unit_name}")
-        tcl.raw("puts ASTER_DONE")
-        tcl.raw("quit -noprompt")
+        self.save_unit(tcl)
         return tcl.text()
 
     def in_well(self) -> bool:
