@@ -270,7 +270,7 @@ These points come from building and checking the primitives. Each names the run 
      - Magic's resistance extraction gives each end of a segment a few ohms of contact and head
        metal on top of the head resistance in the kit's model, so the extracted resistors read
        about 1 % high.
-     - Open. ``tests/test_benches.py`` shows 40.09 kohm on the schematic, 40.11 kohm by hand from
+     - Open. ``tests/test_benches.py`` shows 40.09 kohm on the schematic, 40.11 kohm worked out from
        the sheet and head resistance, and 40.48 kohm extracted. The pair stays matched within
        0.002 %.
    * - P8

@@ -371,7 +371,7 @@ def test_pnp_dvbe_against_thermal_voltage(simulate):
     # Compare with kT/q ln 8 at 27 C, 53.7 mV
     ideal_mv = 1e3 * BOLTZMANN_EV * 300.15 * math.log(8)
     schematic = simulate("pnp3x3_vbe", PNP_FIGURES, schematic=True)[0]
-    print(f"kT/q ln 8 = {ideal_mv:.3f} mV by hand, {schematic['ideal_mv']:.3f} mV printed by the bench")
+    print(f"kT/q ln 8 = {ideal_mv:.3f} mV worked out, {schematic['ideal_mv']:.3f} mV printed by the bench")
     assert schematic["ideal_mv"] == pytest.approx(ideal_mv, rel=1e-4)
     assert ideal_mv == pytest.approx(53.7, abs=0.1)
 

@@ -82,7 +82,7 @@ the spine offset keep 1.3 um of clear space to every plate, as the MiM rules req
 A resistor row holds its segments at the kit generator's 0.48 um spacing. Matched resistors follow
 each other as ABBA (or ABAB when you ask), and a dummy segment stands at each end. Each resistor runs
 left to right, its segments joined alternately at the top and the bottom by met2 links, which share
-as few tracks as keep them apart. The four port trunks and the `b` trunk run the full width to their
+as few tracks as keep them apart. The port trunks and the `b` trunk run the full width to their
 spines, as in the other cells.
 
 The pnp array places the kit's fixed `pnp_05v5` cell, as the kit's device generator does, in a unit
