@@ -11,20 +11,11 @@ __all__ = ["CapArray", "DiffPair", "GuardRing", "Mirror", "ParamError", "PnpArra
 
 def make_cell(name: str, params):
     """The array cell of a parameter object, ready for its netlist and layout."""
-    from aster_tiles.cells import caparray, diffpair, guardring, mirror, pnp, resistor
+    from aster_tiles.build import KINDS
 
-    if isinstance(params, DiffPair):
-        return diffpair.make(name, params)
-    if isinstance(params, Mirror):
-        return mirror.make(name, params)
-    if isinstance(params, CapArray):
-        return caparray.make(name, params)
-    if isinstance(params, Resistor):
-        return resistor.make(name, params)
-    if isinstance(params, PnpArray):
-        return pnp.make(name, params)
-    if isinstance(params, GuardRing):
-        return guardring.make(name, params)
+    for factory, module in KINDS.values():
+        if isinstance(params, factory):
+            return module.make(name, params)
     raise ParamError("params", f"no cell is built from a {type(params).__name__}")
 
 

@@ -19,6 +19,11 @@ from aster_tiles.params import (CapArray, DiffPair, GuardRing, Mirror, ParamErro
 GENERATOR = "aster_tiles/build.py"
 RING_KEYS = {"ring_width": "width", "ring_clearance": "clearance"}
 
+# Parameter object and cell module of each kind
+KINDS = {"diffpair": (DiffPair, diffpair), "mirror": (Mirror, mirror), "guardring": (GuardRing, guardring),
+         "caparray": (CapArray, caparray), "resistor": (Resistor, resistor), "pnp3x3": (PnpArray, pnp)}
+SUBSTRATE_KINDS = ("caparray", "resistor", "pnp3x3")
+
 
 def make_cell(entry: dict) -> ArrayCell:
     """One cell from a table of the grid or library file."""
@@ -29,19 +34,17 @@ def make_cell(entry: dict) -> ArrayCell:
     except KeyError as missing:
         raise ParamError(str(missing).strip("'"), "missing from a cell entry") from None
     ring_args = {RING_KEYS[k]: entry.pop(k) for k in list(entry) if k in RING_KEYS}
-    if kind not in ("diffpair", "mirror", "guardring", "caparray", "resistor", "pnp3x3"):
+    if kind not in KINDS:
         raise ParamError("kind", f"unknown cell kind '{kind}' in {name}")
+    factory, module = KINDS[kind]
     try:
         if kind == "guardring":
-            return guardring.make(name, GuardRing(**entry, **ring_args))
-        builder = {"diffpair": (DiffPair, diffpair), "mirror": (Mirror, mirror),
-                   "caparray": (CapArray, caparray), "resistor": (Resistor, resistor),
-                   "pnp3x3": (PnpArray, pnp)}[kind]
+            return module.make(name, factory(**entry, **ring_args))
         if ring_args:
-            substrate = kind in ("caparray", "resistor", "pnp3x3")
+            substrate = kind in SUBSTRATE_KINDS
             polarity = "n" if substrate else device_info(entry.get("device", "nfet_01v8"))["polarity"]
             entry["ring"] = GuardRing(tap=tap_for(polarity), **ring_args)
-        return builder[1].make(name, builder[0](**entry))
+        return module.make(name, factory(**entry))
     except TypeError as error:
         unknown = re.search(r"keyword argument '(\w+)'", str(error))
         field_name = unknown.group(1) if unknown else name
