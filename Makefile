@@ -7,10 +7,15 @@ JOBS ?= $(shell nproc)
 CELL_FILES := tests/cases/grid.toml cells.toml
 CONFIGS := signoff/primitives.toml
 STAGE := scripts/stage
+DATASHEET_ARGS := --config signoff/primitives.toml --values build/signoff/primitives/spec/values.csv \
+	--report build/signoff/primitives/report.json --cells cells.toml --gds build/gds --out doc/datasheets
 
-.PHONY: all setup gds netlist check lock signoff test clean
+VA_SOURCES := $(wildcard va/*.va)
+OSDI := $(patsubst va/%.va,build/osdi/%.osdi,$(VA_SOURCES))
 
-all: gds signoff
+.PHONY: all setup gds netlist views lef symbols osdi refresh check lock signoff datasheets test clean
+
+all: gds views signoff
 
 # Create the virtual environment once
 setup: $(VENV)/.stamp
@@ -28,6 +33,33 @@ gds: setup
 netlist: setup
 	$(PY) -m aster_tiles.build netlist $(CELL_FILES) --out netlist
 
+# Build the LEF, symbol and Verilog-A views under build/
+views: lef symbols osdi
+
+lef: gds
+	$(STAGE) lef $(PY) -m aster_tiles.views.lef $(CELL_FILES) --build build --out build/lef --jobs $(JOBS)
+
+symbols: setup
+	rm -rf build/sym
+	$(PY) -m aster_tiles.views.symbol $(CELL_FILES) --out build/sym --check
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: va/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
+
+# Refresh the committed netlists, LEF and symbols from the generator
+refresh: netlist lef symbols
+	rm -f lef/*.lef sym/*.sym
+	mkdir -p lef sym
+	cp build/lef/*.lef lef/
+	cp build/sym/*.sym sym/
+
+# Write the datasheet pages and pictures from the last signoff run
+datasheets: setup
+	$(PY) -m aster_tiles.views.datasheet $(DATASHEET_ARGS) --pictures
+
 # Prove guard rings and common-centroid order on every built cell
 check: gds
 	$(STAGE) rings $(PY) -m aster_tiles.checks.rings --gds build/gds $(CELL_FILES)
@@ -37,12 +69,13 @@ check: gds
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-signoff: gds
+signoff: gds views
 	@for config in $(CONFIGS); do $(STAGE) signoff signoff run $$config || exit 1; done
 
-test: check
+test: check views
 	$(STAGE) pytest $(PY) -m pytest -q
 	@for config in $(CONFIGS); do $(STAGE) signoff signoff run $$config || exit 1; done
+	$(STAGE) datasheets $(PY) -m aster_tiles.views.datasheet $(DATASHEET_ARGS) --check
 
 clean:
 	rm -rf build

@@ -14,6 +14,10 @@ KIT_PREFIX = "sky130_fd_pr__"
 TAP_STRIP = 82
 
 
+def plural(count: int) -> str:
+    return "" if count == 1 else "s"
+
+
 @dataclass
 class ArrayCell:
     """A cell made of identical device units, a channel router and a guard ring."""

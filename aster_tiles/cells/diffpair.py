@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from aster_tiles.cells.array import ArrayCell
+from aster_tiles.cells.array import ArrayCell, plural
 from aster_tiles.params import DiffPair
 from aster_tiles.place import DUMMY, cross_quad
 from aster_tiles.route import Unit
@@ -20,5 +20,5 @@ def make(name: str, params: DiffPair) -> ArrayCell:
     grid = [[units[kind] for kind in row] for row in names]
     return ArrayCell(name=name, device=params.device, w=params.w, l=params.l, nf=params.fingers,
                      grid=grid, ring=params.ring, ports=PORTS,
-                     title=f"{params.device} cross-quad pair, {params.fingers} fingers a unit",
+                     title=f"{params.device} cross-quad pair, {params.fingers} finger{plural(params.fingers)} a unit",
                      params=params.as_dict(), pattern=names, groups=units)

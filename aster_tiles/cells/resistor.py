@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from aster_tiles.cells.array import KIT_PREFIX, ArrayCell
+from aster_tiles.cells.array import KIT_PREFIX, ArrayCell, plural
 from aster_tiles.magic import DeviceView, read_resistor
 from aster_tiles.params import RESISTOR_NAMES, Resistor, interleave
 from aster_tiles.place import DUMMY
@@ -82,5 +82,5 @@ def make(name: str, params: Resistor) -> ResistorCell:
     count = f"{params.resistors} x " if params.resistors > 1 else ""
     return ResistorCell(name=name, device=params.device, w=params.width, l=params.length, nf=1,
                         grid=[chain(names, params)], ring=params.ring, ports=ports(params),
-                        title=f"{count}{params.segments} segments of {params.device} {params.length:g} um",
+                        title=f"{count}{params.segments} segment{plural(params.segments)} of {params.device} {params.length:g} um",
                         params=params.as_dict(), pattern=[names], groups=groups)

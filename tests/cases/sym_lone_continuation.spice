@@ -1,0 +1,3 @@
++ ga gb da db s b
+.subckt diffpair_ds ga gb da db s b
+.ends diffpair_ds

@@ -127,14 +127,70 @@ Every size must lie on the 5 nm grid, and `kit` must be `sky130A`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlist and GDS of every cell under `build/` and runs the sign-off (LEF, symbol, Verilog-A and datasheet views are still open in `signoff/pending`) |
+| `make` | builds the netlist, GDS, LEF, symbol and Verilog-A views of every cell under `build/` and runs the sign-off |
 | `make check` | builds the cells and runs the `rings` and `centroid` layout checks on every one |
-| `make test` | builds the cells, runs both layout checks, pytest and every `signoff run` |
+| `make views` | writes the LEF abstracts (`build/lef`), the xschem symbols (`build/sym`) and the compiled models (`build/osdi`) |
+| `make test` | builds the cells and views, runs both layout checks, pytest and every `signoff run`, and checks the datasheet pages against the run |
 | `make netlist` | refreshes the committed netlists in `netlist/` from the generator |
+| `make refresh` | refreshes the committed netlists, LEF abstracts and symbols |
+| `make datasheets` | writes the pages and pictures in `doc/datasheets/` from the last `signoff run` |
 | `make lock` | copies the locked specification into `signoff/` |
 
 Each command sets itself up on a fresh machine: it creates `.venv` and installs the package. GDS and
 other build outputs are never committed.
+
+## Views
+
+Every cell has six views. The netlist, LEF and symbol are generated from the parameter object and
+committed, and `signoff run` fails when a committed one differs from the one just built.
+
+| view | file | made by |
+|---|---|---|
+| netlist | `netlist/CELL.spice` | `aster_tiles.build netlist` |
+| layout | `build/gds/CELL.gds` | `aster_tiles.build gds` (Magic), never committed |
+| LEF | `lef/CELL.lef` | `aster_tiles.views.lef`, Magic's `lef write -nomaster -toplayer` |
+| xschem symbol | `sym/CELL.sym` | `aster_tiles.views.symbol` |
+| Verilog-A model | `va/KIND.va`, compiled to `build/osdi/KIND.osdi` | OpenVAF, through `make osdi` |
+| datasheet | `doc/datasheets/KIND.md` and `KIND.png` | `aster_tiles.views.datasheet`, from the outputs of `signoff run` |
+
+In the LEF, each port is a pin on the top metal of its net, which is the met3 or met4 trunk that
+the cell routes the port on (the met1 ring for a ring port). All other metal, the net's own straps
+included, is obstruction, so a router lands only on the trunk and keeps the matched routing. The
+size is the GDS bounding box, and the `lef` check of `signoff run` judges every abstract.
+
+A symbol netlists as `xNAME nets... CELL`, with the nets in the subcircuit's port order, and shows
+the parameters of its cell. To use the symbols, add `sym/` to `XSCHEM_LIBRARY_PATH` and include
+`netlist/CELL.spice` beside the netlist that xschem writes. `make symbols` netlists every symbol
+with xschem and compares it with its subcircuit.
+
+The Verilog-A models are behavioural stand-ins for fast system simulation. Load one in ngspice with
+`pre_osdi build/osdi/KIND.osdi` in a `.control` block before the circuit, or with `osdi` in a
+`.spiceinit`, and instantiate it as `NNAME nodes model` with `.model model MODULE`. The files
+`va/CELL.spice` wrap the models of each datasheet instance behind its ports.
+
+| model | module | pins | what it holds |
+|---|---|---|---|
+| `mirror.va` | `mirror` | `ref out s b` | square-law diode on `ref`, copy of `ratio` times its current on `out` with an Early voltage |
+| `diffpair.va` | `diffpair` | `ga gb da db s b` | tail current set by the mean gate drive, split by tanh of the differential input less `vos` |
+| `caparray.va` | `caparray` | `top bot b` | one group of `count` units with its bottom-plate and top-plate parasitics; a cell with k groups takes k instances |
+| `resistor.va` | `segmented_resistor` | `p n b` | one resistor from the kit's sheet and end resistance, with the model card's `tc1` and `tc2` about 25 C |
+| `pnp3x3.va` | `pnp3x3` | `e1 e8 base c` | exponential junctions of area 1 and 8 with ideality, current gain and the card's Is temperature law |
+| `guardring.va` | `guardring` | `ring sub` | the tie resistance from the ring's port to the enclosed substrate or well |
+
+Defaults are those of the datasheet instances. The parameters that the kit's cards give are taken
+from them, and the rest (mirror and pair thresholds, Early voltage, parasitics, tie resistance) were
+fitted to the extracted netlist at the comparison point, which a comment beside each names.
+`tests/test_veriloga.py` compares each model with the extracted netlist at that point at tt and
+27 C, and fails when either drifts. The models hold only near their datasheet points. The pair has
+no body effect and no Early effect, the ring's tie resistance contains only the wiring and contacts
+that Magic extracts (no substrate spreading resistance), and the caparray parasitics were fitted on
+the `cip` group. The resistor model follows the model card's temperature coefficients, which ngspice
+leaves out of the kit's netlist (design review P5), so the two agree at 27 C only.
+
+The datasheet pages give the parameters, ports, views, every figure of the cell's rows at each
+corner and the layout figures. `make test` regenerates them in memory after `signoff run` and fails
+on any figure that differs by more than 1 % from the committed page. Run `make datasheets` after a
+sign-off run that moves a figure, and commit the pages.
 
 ## Layout checks
 
@@ -190,9 +246,9 @@ instances at the kit's resistor and MiM corners, which the locked corners never 
 
 ## Tools
 
-The project needs Magic, Netgen, KLayout and ngspice on `PATH`, the sky130A kit under `$PDK_ROOT`,
+The project needs Magic, Netgen, KLayout, ngspice, xschem and OpenVAF on `PATH`, the sky130A kit under `$PDK_ROOT`,
 and `signoff`, the project's sign-off command. `signoff run signoff/primitives.toml` judges DRC (the
-kit's KLayout deck and Magic's full rules), LVS with device sizes, extraction and the datasheet rows.
+kit's KLayout deck and Magic's full rules), LVS with device sizes, extraction, the LEF abstracts, the committed views and the datasheet rows.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
 that failed stands in `signoff/pending`, the list of open items, which also holds every row, cell,
 view, fault and study of the specification that is not built yet.
@@ -201,9 +257,10 @@ view, fault and study of the specification that is not built yet.
 
 | path | contents |
 |---|---|
-| `aster_tiles/` | parameter objects, Magic writer, placer, router and one module per cell |
-| `netlist/` | generated schematic netlists, committed with their generator |
+| `aster_tiles/` | parameter objects, Magic writer, placer, router, one module per cell, the view writers (`views/`) and the layout checks (`checks/`) |
+| `netlist/`, `lef/`, `sym/` | generated netlists, LEF abstracts and xschem symbols, committed with their generators |
+| `va/` | Verilog-A models and the subcircuits that wrap them behind the datasheet instances' ports |
 | `benches/` | ngspice testbenches of the datasheet rows |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | the design review table and the rules for blocks still to be built |
+| `doc/` | the design review table, the rules for blocks still to be built and the generated datasheet pages (`datasheets/`) |
 | `tests/` | pytest, with `cases/` (own inputs) and `fixtures/` (files made by other tools) |
