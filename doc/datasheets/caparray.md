@@ -76,6 +76,16 @@ A sampled row gives the least and greatest value of its statistic (3sigma is thr
 | caparray_ccmfb_ratio_err | at least -0.1, at most 0.1 | % | 0.0009088 | 0.0009088 | 0.0009088 | 0.0009088 | 0.0009088 | 0.0009088 | 0.0009088 | 0.0009088 | 0.0009088 | 0.0009088 | 0.0009088 | 0.0009088 | 0.0009088 |
 | caparray_ci_ratio_3sigma | at most 1 | % | least -0.072011, greatest 0.092369 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
 
+## Views
+
+| View | File |
+|---|---|
+| netlist | `netlist/caparray_ds.spice` |
+| layout | `build/gds/caparray_ds.gds`, written by `make gds` |
+| LEF | `lef/caparray_ds.lef` |
+| xschem symbol | `sym/caparray_ds.sym` |
+| Verilog-A model | `va/caparray.va` (module `caparray`), compiled to `build/osdi/caparray.osdi` by `make osdi`; `va/caparray_ds.spice` puts it behind the cell's ports |
+
 ## Layout
 
 ![caparray_ds layout, drawn by KLayout from caparray_ds.gds](caparray.png)
@@ -85,4 +95,4 @@ A sampled row gives the least and greatest value of its statistic (3sigma is thr
 | area | 9069.7 | um2 | `caparray_ds.area_um2` of the lvs check |
 | wiring capacitance | 713.57 | fF | `caparray_ds.wiring_fF` of the pex check |
 
-Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 9ecd620dddc47b14fbe2733638af258de43263a6 and uncommitted changes.
+Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 40e99f471d11ddd7c1cced7237487a28a70aec36 and uncommitted changes.

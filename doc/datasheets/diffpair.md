@@ -63,6 +63,16 @@ A sampled row gives the least and greatest value of its statistic (3sigma is thr
 | diffpair_gm | at least 42.8 | uS | 51.386 | 58.684 | 45.158 | 59.995 | 45.838 | 58.532 | 45.36 | 59.813 | 46.038 | 58.73 | 44.888 | 60.066 | 45.567 |
 | diffpair_offset_3sigma | at most 7.5 | mV | least -5.6494, greatest 6.9425 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
 
+## Views
+
+| View | File |
+|---|---|
+| netlist | `netlist/diffpair_ds.spice` |
+| layout | `build/gds/diffpair_ds.gds`, written by `make gds` |
+| LEF | `lef/diffpair_ds.lef` |
+| xschem symbol | `sym/diffpair_ds.sym` |
+| Verilog-A model | `va/diffpair.va` (module `diffpair`), compiled to `build/osdi/diffpair.osdi` by `make osdi`; `va/diffpair_ds.spice` puts it behind the cell's ports |
+
 ## Layout
 
 ![diffpair_ds layout, drawn by KLayout from diffpair_ds.gds](diffpair.png)
@@ -72,4 +82,4 @@ A sampled row gives the least and greatest value of its statistic (3sigma is thr
 | area | 1325.3 | um2 | `diffpair_ds.area_um2` of the lvs check |
 | wiring capacitance | 242.61 | fF | `diffpair_ds.wiring_fF` of the pex check |
 
-Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 9ecd620dddc47b14fbe2733638af258de43263a6 and uncommitted changes.
+Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 40e99f471d11ddd7c1cced7237487a28a70aec36 and uncommitted changes.

@@ -30,6 +30,16 @@ In the order of `.subckt guardring_ds`:
 
 No row of the specification covers guardring_ds, so this page gives only its layout figures.
 
+## Views
+
+| View | File |
+|---|---|
+| netlist | `netlist/guardring_ds.spice` |
+| layout | `build/gds/guardring_ds.gds`, written by `make gds` |
+| LEF | `lef/guardring_ds.lef` |
+| xschem symbol | `sym/guardring_ds.sym` |
+| Verilog-A model | `va/guardring.va` (module `guardring`), compiled to `build/osdi/guardring.osdi` by `make osdi` |
+
 ## Layout
 
 ![guardring_ds layout, drawn by KLayout from guardring_ds.gds](guardring.png)
@@ -39,4 +49,4 @@ No row of the specification covers guardring_ds, so this page gives only its lay
 | area | 65.198 | um2 | `guardring_ds.area_um2` of the lvs check |
 | wiring capacitance | 4.8752 | fF | `guardring_ds.wiring_fF` of the pex check |
 
-Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 9ecd620dddc47b14fbe2733638af258de43263a6 and uncommitted changes.
+Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 40e99f471d11ddd7c1cced7237487a28a70aec36 and uncommitted changes.

@@ -58,6 +58,16 @@ In the order of `.subckt mirror_ds`:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | mirror_ratio_err | at least 0, at most 11.8 | % | 4.3692 | 2.2461 | 2.6551 | 6.8574 | 5.7872 | 1.9823 | 2.4463 | 6.5393 | 5.5453 | 2.5157 | 2.8689 | 7.1812 | 6.0342 |
 
+## Views
+
+| View | File |
+|---|---|
+| netlist | `netlist/mirror_ds.spice` |
+| layout | `build/gds/mirror_ds.gds`, written by `make gds` |
+| LEF | `lef/mirror_ds.lef` |
+| xschem symbol | `sym/mirror_ds.sym` |
+| Verilog-A model | `va/mirror.va` (module `mirror`), compiled to `build/osdi/mirror.osdi` by `make osdi`; `va/mirror_ds.spice` puts it behind the cell's ports |
+
 ## Layout
 
 ![mirror_ds layout, drawn by KLayout from mirror_ds.gds](mirror.png)
@@ -67,4 +77,4 @@ In the order of `.subckt mirror_ds`:
 | area | 433.47 | um2 | `mirror_ds.area_um2` of the lvs check |
 | wiring capacitance | 44.95 | fF | `mirror_ds.wiring_fF` of the pex check |
 
-Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 9ecd620dddc47b14fbe2733638af258de43263a6 and uncommitted changes.
+Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 40e99f471d11ddd7c1cced7237487a28a70aec36 and uncommitted changes.

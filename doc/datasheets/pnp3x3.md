@@ -62,6 +62,16 @@ A sampled row gives the least and greatest value of its statistic (3sigma is thr
 | pnp3x3_density_dvbe | at least -0.5, at most 0.5 | mV | -0.014381 | -0.014301 | -0.014439 | -0.014301 | -0.014439 | -0.014342 | -0.01445 | -0.014342 | -0.01445 | -0.014258 | -0.014424 | -0.014258 | -0.014424 |
 | pnp3x3_density_dvbe_3sigma | at least -0.5, at most 0.5 | mV | least -0.25025, greatest 0.20652 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
 
+## Views
+
+| View | File |
+|---|---|
+| netlist | `netlist/pnp3x3_ds.spice` |
+| layout | `build/gds/pnp3x3_ds.gds`, written by `make gds` |
+| LEF | `lef/pnp3x3_ds.lef` |
+| xschem symbol | `sym/pnp3x3_ds.sym` |
+| Verilog-A model | `va/pnp3x3.va` (module `pnp3x3`), compiled to `build/osdi/pnp3x3.osdi` by `make osdi`; `va/pnp3x3_ds.spice` puts it behind the cell's ports |
+
 ## Layout
 
 ![pnp3x3_ds layout, drawn by KLayout from pnp3x3_ds.gds](pnp3x3.png)
@@ -71,4 +81,4 @@ A sampled row gives the least and greatest value of its statistic (3sigma is thr
 | area | 843.98 | um2 | `pnp3x3_ds.area_um2` of the lvs check |
 | wiring capacitance | 43.309 | fF | `pnp3x3_ds.wiring_fF` of the pex check |
 
-Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 9ecd620dddc47b14fbe2733638af258de43263a6 and uncommitted changes.
+Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 40e99f471d11ddd7c1cced7237487a28a70aec36 and uncommitted changes.

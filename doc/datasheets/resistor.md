@@ -66,6 +66,16 @@ A sampled row gives the least and greatest value of its statistic (3sigma is thr
 | resistor_ratio_err | at least -0.5, at most 0.5 | % | 0.0012945 | 0.0012957 | 0.0013026 | 0.0012957 | 0.0013026 | 0.0012957 | 0.0013026 | 0.0012957 | 0.0013026 | 0.0012957 | 0.0013026 | 0.0012957 | 0.0013026 |
 | resistor_ratio_3sigma | at least -10, at most 10 | % | least -5.1531, greatest 6.201 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
 
+## Views
+
+| View | File |
+|---|---|
+| netlist | `netlist/resistor_ds.spice` |
+| layout | `build/gds/resistor_ds.gds`, written by `make gds` |
+| LEF | `lef/resistor_ds.lef` |
+| xschem symbol | `sym/resistor_ds.sym` |
+| Verilog-A model | `va/resistor.va` (module `segmented_resistor`), compiled to `build/osdi/resistor.osdi` by `make osdi`; `va/resistor_ds.spice` puts it behind the cell's ports |
+
 ## Layout
 
 ![resistor_ds layout, drawn by KLayout from resistor_ds.gds](resistor.png)
@@ -75,4 +85,4 @@ A sampled row gives the least and greatest value of its statistic (3sigma is thr
 | area | 426.82 | um2 | `resistor_ds.area_um2` of the lvs check |
 | wiring capacitance | 42.973 | fF | `resistor_ds.wiring_fF` of the pex check |
 
-Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 9ecd620dddc47b14fbe2733638af258de43263a6 and uncommitted changes.
+Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 40e99f471d11ddd7c1cced7237487a28a70aec36 and uncommitted changes.
