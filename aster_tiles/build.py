@@ -81,6 +81,22 @@ def build_one(cell: ArrayCell, build: Path) -> tuple[str, float]:
     return cell.name, time.monotonic() - start
 
 
+def run_each(tag: str, jobs: int, task, calls: dict[str, tuple], describe) -> int:
+    """Run task(*args) for every named call on a pool, print each result, and return the failures."""
+    failed = 0
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {name: pool.submit(task, *args) for name, args in calls.items()}
+        for name, future in futures.items():
+            try:
+                print(f"{tag}: {name} {describe(future.result())}", flush=True)
+            except Exception as error:  # report every failed cell, then fail
+                print(f"{tag}: {name} FAILED: {error}", file=sys.stderr, flush=True)
+                failed += 1
+    if failed:
+        print(f"{tag}: {failed} of {len(calls)} cells failed", file=sys.stderr)
+    return failed
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Build aster-tiles cells from their parameter files.")
     parser.add_argument("what", choices=["netlist", "gds", "list"])
@@ -104,18 +120,8 @@ def main(argv: list[str] | None = None) -> int:
         return 0
 
     write_netlists(cells, args.out / "netlist")
-    failed = 0
-    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {pool.submit(build_one, cell, args.out): cell.name for cell in cells}
-        for future, name in futures.items():
-            try:
-                _, seconds = future.result()
-                print(f"build: {name} in {seconds:.1f} s", flush=True)
-            except Exception as error:  # report every failed cell, then fail
-                print(f"build: {name} FAILED: {error}", file=sys.stderr, flush=True)
-                failed += 1
-    if failed:
-        print(f"build: {failed} of {len(cells)} cells failed", file=sys.stderr)
+    calls = {cell.name: (cell, args.out) for cell in cells}
+    if run_each("build", args.jobs, build_one, calls, lambda result: f"in {result[1]:.1f} s"):
         return 1
     print(f"build: {len(cells)} cells written to {args.out}/gds")
     return 0

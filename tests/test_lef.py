@@ -41,28 +41,16 @@ def test_small_lef_passes():
     print(f"lef_small.lef: {len(abstract.pins)} pins, passes", flush=True)
 
 
-def test_missing_pin_fails():
-    problems = check_abstract(read_lef(case("lef_no_pin.lef")), "mirror_ds", PORTS, OUTLINE)
-    assert problems == ["no PIN for port out"]
-    print(f"lef_no_pin.lef: {problems}", flush=True)
-
-
-def test_extra_pin_fails():
-    problems = check_abstract(read_lef(case("lef_extra_pin.lef")), "mirror_ds", PORTS, OUTLINE)
-    assert problems == ["PIN tail is no port of the cell"]
-    print(f"lef_extra_pin.lef: {problems}", flush=True)
-
-
-def test_other_macro_fails():
-    problems = check_abstract(read_lef(case("lef_small.lef")), "mirror_n_01", PORTS, OUTLINE)
-    assert problems == ["MACRO is mirror_ds, not mirror_n_01"]
-    print(f"wrong name: {problems}", flush=True)
-
-
-def test_core_class_fails():
-    problems = check_abstract(read_lef(case("lef_core_class.lef")), "mirror_ds", PORTS, OUTLINE)
-    assert problems == ["CLASS is 'CORE', not BLOCK"]
-    print(f"lef_core_class.lef: {problems}", flush=True)
+@pytest.mark.parametrize("name, cell, expected", [
+    ("lef_no_pin.lef", "mirror_ds", "no PIN for port out"),
+    ("lef_extra_pin.lef", "mirror_ds", "PIN tail is no port of the cell"),
+    ("lef_small.lef", "mirror_n_01", "MACRO is mirror_ds, not mirror_n_01"),
+    ("lef_core_class.lef", "mirror_ds", "CLASS is 'CORE', not BLOCK"),
+])
+def test_wrong_abstract_fails(name, cell, expected):
+    problems = check_abstract(read_lef(case(name)), cell, PORTS, OUTLINE)
+    assert problems == [expected]
+    print(f"{name} as {cell}: {problems}", flush=True)
 
 
 @pytest.mark.parametrize("name, says", [

@@ -115,7 +115,7 @@ class Layout:
         raise LayoutError(f"{self.path}: no label {text}")
 
 
-def _read(path: Path) -> kdb.Layout:
+def read_gds(path: Path) -> kdb.Layout:
     if not path.is_file():
         raise LayoutError(f"{path}: no such GDS file")
     layout = kdb.Layout()
@@ -170,7 +170,7 @@ def _labels(layout: kdb.Layout, top: kdb.Cell) -> list[Label]:
 def load(path: str | Path, name: str | None = None) -> Layout:
     """Read one GDS, flatten its top cell and extract its nets."""
     path = Path(path)
-    layout = _read(path)
+    layout = read_gds(path)
     top = _top(layout, path, name)
     placements = _placements(layout, top)
 

@@ -9,14 +9,12 @@ import shutil
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as kdb
-
-from aster_tiles.build import read_cells
+from aster_tiles.build import read_cells, run_each
 from aster_tiles.cells.array import ArrayCell
+from aster_tiles.checks.layout import LayoutError, read_gds
 from aster_tiles.magic import Rect, Tcl, pdk_root, run_magic
 from aster_tiles.params import GRID_UM, ParamError
 
@@ -253,11 +251,10 @@ def gds_outline(path: Path, name: str) -> Rect:
     """Bounding box of the cell's GDS in internal units of 5 nm."""
     if not path.is_file():
         raise LefError(f"no GDS at {path}")
-    layout = kdb.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: unreadable GDS: {error}") from None
+        layout = read_gds(path)
+    except LayoutError as error:
+        raise LefError(str(error)) from None
     tops = [cell.name for cell in layout.top_cells()]
     if tops != [name]:
         raise LefError(f"{path}: top cells {tops} where {name} alone is expected")
@@ -387,6 +384,13 @@ def load_cells(paths: list[Path]) -> list[ArrayCell]:
     return read_cells(paths)
 
 
+def describe(result: tuple[str, float, Abstract]) -> str:
+    _, seconds, abstract = result
+    layers = ", ".join(sorted(abstract.obstructions)) or "none"
+    return (f"in {seconds:.1f} s, {abstract.size[0]:.3f} x {abstract.size[1]:.3f} um, "
+            f"{len(abstract.pins)} pins, OBS on {layers}")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Write a LEF abstract of every cell with Magic.")
     parser.add_argument("files", nargs="+", type=Path, help="grid or library files with [[cell]] tables")
@@ -414,21 +418,8 @@ def main(argv: list[str] | None = None) -> int:
     for path in stale:
         path.unlink(missing_ok=True)
 
-    failed = 0
-    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {pool.submit(write_one, cell.name, list(cell.ports), args.build, args.out): cell.name
-                   for cell in cells}
-        for future, name in futures.items():
-            try:
-                _, seconds, abstract = future.result()
-                layers = ", ".join(sorted(abstract.obstructions)) or "none"
-                print(f"lef: {name} in {seconds:.1f} s, {abstract.size[0]:.3f} x {abstract.size[1]:.3f} um, "
-                      f"{len(abstract.pins)} pins, OBS on {layers}", flush=True)
-            except Exception as error:  # report every failed cell, then fail
-                print(f"lef: {name} FAILED: {error}", file=sys.stderr, flush=True)
-                failed += 1
-    if failed:
-        print(f"lef: {failed} of {len(cells)} cells failed", file=sys.stderr)
+    calls = {cell.name: (cell.name, list(cell.ports), args.build, args.out) for cell in cells}
+    if run_each("lef", args.jobs, write_one, calls, describe):
         return 1
     print(f"lef: {len(cells)} abstracts written to {args.out}")
     return 0
