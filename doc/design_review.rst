@@ -123,8 +123,8 @@ every fix below. No requirement was eased.
        saved state of the common-mode loops (under 30 s), stretch rows run at three corners,
        and ``.ci/run`` prints the time of every stage.
      - Partly run. ``.ci/run`` prints the wall and CPU time of every stage. With all six
-       primitives, their rows and the layout checks, a clean clone took 137 s wall and 7.2
-       CPU-minutes on 8 cores, and 251 s wall and 7.0 CPU-minutes pinned to 2 cores with
+       primitives, their rows, the layout checks and the views, a clean clone took 168 s wall
+       and 8.3 CPU-minutes on 8 cores, and 287 s wall and 7.8 CPU-minutes pinned to 2 cores with
        ``taskset -c 0,1``. These runs cover the primitives only, so the budget of the slice and
        ``c2v`` rows is still open (``study:ci_two_cores``).
 

@@ -9,31 +9,19 @@ from pathlib import Path
 
 import pytest
 
+from figures import parse_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/primitives.toml"
 CORNER = "tt_1v80_27c"
 SAMPLES = 40
 CORES = min(4, os.cpu_count() or 1)
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-FIGURE = re.compile(r"^(\w+) = (.*)$")
 THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
 def parse_log(path: Path, names: tuple[str, ...]) -> dict[str, float]:
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            pytest.fail(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}")
-        assert math.isfinite(value), f"{path}: {match.group(1)} = {value}"
-        figures[match.group(1)] = value
-    missing = [name for name in names if name not in figures]
-    assert not missing, f"{path}: no figure {', '.join(missing)}"
-    return figures
+    return parse_figures(path.read_text(), names, str(path))
 
 
 def sample_number(log: Path) -> int:

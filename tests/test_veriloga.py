@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from figures import parse_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 OSDI = ROOT / "build" / "osdi"
@@ -18,7 +20,6 @@ CONFIG = "signoff/primitives.toml"
 # Compiled model of each cell, named after its source under va/
 MODELS = {"mirror_ds": "mirror", "diffpair_ds": "diffpair", "caparray_ds": "caparray",
            "resistor_ds": "resistor", "pnp3x3_ds": "pnp3x3", "guardring_ds": "guardring"}
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PROBLEM = re.compile(r"error|singular|interrupted|could not|unable|unknown|not found|aborted", re.IGNORECASE)
 SIMULATION_TIMEOUT = 120
 BOLTZMANN_EV = 8.617333262e-5
@@ -54,24 +55,6 @@ def agree(name: str, model: float, reference: float) -> float:
     assert model * reference > 0, f"{name}: model {model:.6g} has the other sign from {reference:.6g}"
     assert abs(difference) <= limit, f"{name}: model {model:.6g} against {reference:.6g}, {shown}"
     return difference
-
-
-def parse_figures(text: str, names: tuple[str, ...]) -> dict[str, float]:
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        assert match.group(1) not in figures, f"{match.group(1)} printed twice"
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise AssertionError(f"{match.group(1)} is not a number: {match.group(2)!r}") from None
-        assert math.isfinite(value), f"{match.group(1)} = {value}"
-        figures[match.group(1)] = value
-    missing = [name for name in names if name not in figures]
-    assert not missing, f"no figure {', '.join(missing)} in the output"
-    return figures
 
 
 def wrapper(cell: str) -> Path:
