@@ -56,7 +56,10 @@ def read_cells(paths: list[Path]) -> list[ArrayCell]:
     names = set()
     for path in paths:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            try:
+                data = tomllib.load(handle)
+            except tomllib.TOMLDecodeError as error:
+                raise ValueError(f"{path}: {error}") from None
         entries = data.get("cell")
         if not entries:
             raise ValueError(f"{path}: no [[cell]] entries")

@@ -129,7 +129,7 @@ GRID_CASES = [
     pytest.param("unknown_key.toml", ParamError, None, "finger", id="unknown_key"),
     pytest.param("unknown_key_ring.toml", ParamError, None, "widht", id="unknown_key_ring"),
     pytest.param("duplicate_name.toml", ValueError, None, "pair", id="duplicate_name"),
-    pytest.param("garbled.toml", tomllib.TOMLDecodeError, None, "", id="garbled"),
+    pytest.param("garbled.toml", ValueError, None, "garbled.toml", id="garbled"),
     pytest.param("bad_value.toml", ParamError, "fingers", "odd", id="bad_value"),
 ]
 

@@ -8,12 +8,10 @@ import re
 import shutil
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from aster_tiles.build import read_cells, run_each
-from aster_tiles.cells.array import ArrayCell
 from aster_tiles.checks.layout import LayoutError, read_gds
 from aster_tiles.magic import Rect, Tcl, pdk_root, run_magic
 from aster_tiles.params import GRID_UM, ParamError
@@ -374,16 +372,6 @@ def write_one(name: str, ports: list[str], build: Path, out: Path) -> tuple[str,
     return name, time.monotonic() - start, abstract
 
 
-def load_cells(paths: list[Path]) -> list[ArrayCell]:
-    # Read each file alone first, because a TOML syntax error does not name its file
-    for path in paths:
-        try:
-            read_cells([path])
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path}: {error}") from None
-    return read_cells(paths)
-
-
 def describe(result: tuple[str, float, Abstract]) -> str:
     _, seconds, abstract = result
     layers = ", ".join(sorted(abstract.obstructions)) or "none"
@@ -401,7 +389,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        cells = load_cells(args.files)
+        cells = read_cells(args.files)
     except (ParamError, ValueError, OSError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 2
