@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from collections import defaultdict
 from dataclasses import dataclass, field
+from operator import attrgetter
 
 from aster_tiles.magic import DeviceView, Rect
 
@@ -37,18 +38,9 @@ class Plate:
     top: str
     bottom: str
 
-    # The router takes the top plate as a gate and the bottom plate as both strips
-    @property
-    def gate(self) -> str:
-        return self.top
-
-    @property
-    def source(self) -> str:
-        return self.bottom
-
-    @property
-    def drain(self) -> str:
-        return self.bottom
+    # Route the top plate as a gate and the bottom plate as both strips
+    gate = property(attrgetter("top"))
+    source = drain = property(attrgetter("bottom"))
 
 
 @dataclass(frozen=True)
@@ -58,18 +50,9 @@ class Bipolar:
     emitter: str
     base: str
 
-    # The router takes the emitter pad as a gate and the base pads as both strips
-    @property
-    def gate(self) -> str:
-        return self.emitter
-
-    @property
-    def source(self) -> str:
-        return self.base
-
-    @property
-    def drain(self) -> str:
-        return self.base
+    # Route the emitter pad as a gate and the base pads as both strips
+    gate = property(attrgetter("emitter"))
+    source = drain = property(attrgetter("base"))
 
 
 @dataclass(frozen=True)

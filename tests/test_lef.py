@@ -117,26 +117,19 @@ def test_missing_mag_fails(tmp_path):
     print("missing top .mag fails", flush=True)
 
 
-def test_missing_unit_mag_fails(tmp_path):
+@pytest.mark.parametrize("top, expected", [
+    ("lef_top", "subcell lef_unit has no .mag"),
+    ("lef_kit_top", "sky130_fd_pr__nokit not found"),
+])
+def test_missing_subcell_fails(tmp_path, top, expected):
     cells = tmp_path / "cells"
     work = tmp_path / "work"
     cells.mkdir()
     work.mkdir()
-    shutil.copy(CASES / "lef_top.mag", cells)
-    with pytest.raises(LefError, match="subcell lef_unit has no .mag"):
-        gather(cells, "lef_top", work)
-    print("missing unit .mag fails", flush=True)
-
-
-def test_missing_kit_cell_fails(tmp_path):
-    cells = tmp_path / "cells"
-    work = tmp_path / "work"
-    cells.mkdir()
-    work.mkdir()
-    shutil.copy(CASES / "lef_kit_top.mag", cells)
-    with pytest.raises(LefError, match="sky130_fd_pr__nokit not found"):
-        gather(cells, "lef_kit_top", work)
-    print("missing kit cell fails", flush=True)
+    shutil.copy(CASES / f"{top}.mag", cells)
+    with pytest.raises(LefError, match=expected):
+        gather(cells, top, work)
+    print(f"{top}.mag: {expected}", flush=True)
 
 
 def write_gds(path: Path, names: list[str], box: tuple[int, int, int, int]) -> None:
