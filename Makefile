@@ -13,7 +13,7 @@ DATASHEET_ARGS := --config signoff/primitives.toml --values build/signoff/primit
 VA_SOURCES := $(wildcard va/*.va)
 OSDI := $(patsubst va/%.va,build/osdi/%.osdi,$(VA_SOURCES))
 
-.PHONY: all setup gds slice netlist views lef symbols osdi refresh check lock signoff datasheets test clean
+.PHONY: all setup gds slice netlist views lef symbols osdi refresh check lock signoff datasheets size size-smoke mc test clean
 
 all: gds views signoff
 
@@ -70,6 +70,23 @@ check: gds
 	$(STAGE) rings $(PY) -m aster_tiles.checks.rings --gds build/gds $(CELL_FILES)
 	$(STAGE) centroid $(PY) -m aster_tiles.checks.centroid --gds build/gds $(CELL_FILES)
 
+# Size the slice with Optuna over the 13 corners; resumes from build/size/journal
+TRIALS ?= 200
+size: setup
+	$(STAGE) size $(PY) -m aster_tiles.sizing.study --trials $(TRIALS) --jobs $(JOBS) --out build/size --plot \
+		--confirm --doc doc/sizing_results.rst
+
+# Run two trials of the same study on two corners, which must both complete
+size-smoke: setup
+	rm -rf build/size_smoke
+	$(STAGE) size-smoke $(PY) -m aster_tiles.sizing.study --trials 2 --corners tt_1v80_27c,ss_1v62_m40c \
+		--jobs $(JOBS) --out build/size_smoke --smoke
+
+# Write the slice's Monte Carlo spread at tt to doc/slice_mc.md; not a sign-off
+N ?= 300
+mc: setup
+	$(STAGE) mc $(PY) scripts/slice_mc.py --samples $(N) --jobs $(JOBS)
+
 # Copy the locked specification; CI never calls this
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -77,7 +94,7 @@ lock:
 signoff: gds views slice
 	@for config in $(CONFIGS); do $(STAGE) signoff-$$(basename $$config .toml) signoff run $$config || exit 1; done
 
-test: check views slice
+test: check views slice size-smoke
 	$(STAGE) pytest $(PY) -m pytest -q
 	@for config in $(CONFIGS); do $(STAGE) signoff-$$(basename $$config .toml) signoff run $$config || exit 1; done
 	$(STAGE) datasheets $(PY) -m aster_tiles.views.datasheet $(DATASHEET_ARGS) --check

@@ -392,6 +392,9 @@ SLICE_MAX_L = 8.0
 MAX_GROUP_FINGERS = 64
 # Least input-pair gate area a side, which holds the pair's 3-sigma offset near 4.5 mV
 MIN_PAIR_AREA = 30.0
+# Miller capacitance of one amplifier, Cc2 and Cc2 + dCc, in pF
+MIN_CC2_PF = 0.5
+MAX_MILLER_PF = 8.0
 REGULAR_VT = ("nfet_01v8", "pfet_01v8")
 LVT = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 
@@ -462,6 +465,9 @@ class Slice:
     header: Fet = Fet("pfet_01v8", 4.0, 0.5, 2)
     tie_n: Fet = Fet("nfet_01v8", 1.0, 0.5, 1)
     tie_p: Fet = Fet("pfet_01v8", 1.0, 0.5, 1)
+    # Shared Miller capacitance that the slice is sized for, in pF: Cc2 in p2 and Cc2 + dCc in p1
+    cc2: float = 2.4
+    dcc: float = 1.6
     kit: str = KIT
 
     def __post_init__(self):
@@ -502,6 +508,19 @@ class Slice:
                                      "offset budget needs")
         if not isinstance(self.rc, Resistor) or self.rc.resistors != 2:
             raise ParamError("rc", "Rc is one resistor a side, two matched resistors in one Resistor")
+        for name, low in (("cc2", MIN_CC2_PF), ("dcc", 0.0)):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise ParamError(name, f"{value!r} is not a finite number of pF")
+            if not low <= value <= MAX_MILLER_PF:
+                raise ParamError(name, f"{value:g} pF is outside {low:g} pF to {MAX_MILLER_PF:g} pF")
+        if self.cc2 + self.dcc > MAX_MILLER_PF:
+            raise ParamError("dcc", f"Cc2 + dCc is {self.cc2 + self.dcc:g} pF, above {MAX_MILLER_PF:g} pF")
+
+    @property
+    def cc_p1(self) -> float:
+        """Miller capacitance of p1, Cc2 + dCc, in pF."""
+        return self.cc2 + self.dcc
 
     @property
     def pair_fingers(self) -> int:

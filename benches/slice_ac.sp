@@ -1,7 +1,7 @@
 Open-loop gain and gain-bandwidth of one slice
 
 .param vcm = 0.75
-.param cc = 3.2p
+.param cc = 2.4p
 .param cload = 1.1p
 
 * Supplies, enable and the 1 uA reference, drawn from vdda through the slice's reference diode

@@ -1,7 +1,7 @@
 Overload recovery of one slice in unity feedback
 
 .param vcm = 0.75
-.param cc = 3.2p
+.param cc = 4.0p
 .param cload = 1.1p
 .param overdrive = 0.15
 

@@ -1,7 +1,7 @@
 Slew rate of each output of the four-slice stage in unity feedback
 
 .param vcm = 0.75
-.param cc = 3.2p
+.param cc = 2.4p
 .param cload = 1.1p
 .param step = 0.5
 

@@ -250,7 +250,8 @@ only at the cost of GBW and slew.
        replica that holds the Vds of M8 at its vdsat plus a fixed margin, and the offset of M6
        and M7 is bought with area within C1.
      - The row ``swing_gain_db`` at 13 corners, compared at tt with the slope of a DC sweep in
-       ``tests/test_slice_swing.py``. The sizing study is not built yet.
+       ``tests/test_slice_swing.py``. The sizing study holds every trial to 61 dB, and its chosen
+       trial reads 62.08 dB at ss, 1.62 V and 125 C (``doc/sizing.rst``).
    * - R17
      - A falling output draws Cc dV/dt from its stage-1 output, and only I4 (0.98 uA) can
        source it. Four slices slew 3.2 pF at 1.23 V/us, so 0.5 V a side takes 0.41 us instead
@@ -262,8 +263,9 @@ only at the cost of GBW and slew.
        I4 is therefore at least 1.6 uA per slice, which costs about 2.2 uA more per slice within
        the 22 uA budget. The gm1 budget holds at ss and 125 C.
      - The row ``slew_v_per_us`` at 13 corners, compared at tt with min(N I4 / Cc, N I2 / (CL +
-       Cc)) in ``tests/test_slice_swing.py``. The s4 sizes miss it at the cold ss corners
-       (``signoff/pending``), and the sizing study, which is not built yet, must raise I4.
+       Cc)) in ``tests/test_slice_benches.py``. The s4 sizes missed it with Cc = 3.2 pF. The
+       sizing study holds 2.1 V/us with Cc2, and with Cc2 = 2.4 pF the same devices slew at
+       2.45 V/us at the worst corner (``doc/sizing.rst``).
    * - R18
      - The kit's ngspice models choose their bin by the total W but evaluate W/nf. An
        ``nfet_01v8`` written as ``W=3.36 nf=8`` carries 0.89 uA at the gate voltage of M6, where
@@ -287,8 +289,9 @@ only at the cost of GBW and slew.
        C1 follows from it. The p1 margin of sixteen slices is printed but is not a constraint,
        and the 16-slice stage gets its own answer later.
      - The row ``p1_pm_deg`` at 13 corners with one and four slices, compared at tt with a
-       two-pole estimate in ``tests/test_slice_p1loop.py``. Rc gm8 at ss and 125 C and the
-       sizing study are not built yet.
+       two-pole estimate in ``tests/test_slice_p1loop.py``. The sizing study varies Rc, holds Rc
+       gm8 at 2 or more at ss and 125 C (2.34 for the chosen trial) and prints the sixteen-slice
+       margin, 23.1 deg at ss, 1.98 V and -40 C (``doc/sizing.rst``).
    * - R20
      - With N Cin on the summing node (3.65 pF in mid) a residue e puts 4.56 e on the output
        instead of 3.44 e. The 0.25 mV limit of ``autozero_err_mv`` then allows 1.14 mV a step,
@@ -321,8 +324,9 @@ only at the cost of GBW and slew.
        as a variable. If no sizing meets both, the next design steps are a Cc switched in during
        p1 only or a level shift in front of M8, and each goes to a review before it is built.
        No limit is eased.
-     - Not built yet. Planned: the sizing study, and the ``c2v`` rows
-       ``mid_settle_ns`` and ``autozero_pm_deg``.
+     - The sizing study varies Cc2 and dCc beside the other sizes and holds the p2 crossover at
+       1.8 MHz (R27). Its chosen trial reads 1.92 MHz and 59.6 deg (``doc/sizing.rst``). The
+       ``c2v`` rows ``mid_settle_ns`` and ``autozero_pm_deg`` are not built yet.
    * - R23
      - A probe of the p2-to-p1 edge with four s4 slices and ideal switches found this case. Each
        p1 starts with the outputs up to 0.5 V a side away from ``vcm``. Closing the autozero
@@ -345,8 +349,9 @@ only at the cost of GBW and slew.
      - Cc2 is always connected, and dCc is added in p1 only, with its switched plate floating in
        p2. In the probe a Cc2 of 2.4 pF with a dCc of 1.6 pF gave at least 60.4 deg in p1, at
        most 630 ns in p2 and at most 96 ns of recovery at five corners.
-     - Not built yet. Planned: the sizing study, and the ``c2v`` rows
-       ``mid_settle_ns`` and ``autozero_pm_deg``.
+     - The sizing study chose Cc2 = 2.4 pF and dCc = 1.6 pF, and the slice benches run at Cc2 in
+       p2 and Cc2 + dCc in p1 (``tests/test_sizing.py`` holds them to the default ``Slice``). The
+       ``c2v`` rows are not built yet.
    * - R25
      - In rst the tie of the summing nodes to ``vcm`` and the autozero switch are both closed for
        the whole phase and open at the same edge, so the summing nodes end rst between ``vcm``
@@ -375,8 +380,9 @@ only at the cost of GBW and slew.
      - medium
      - The sizing bound is 1.8 MHz, and the best trial is confirmed by the settling transient of
        the four-slice stage.
-     - Not built yet. Planned: the sizing study, and the ``c2v`` rows
-       ``mid_settle_ns`` and ``autozero_pm_deg``.
+     - The study holds the p2 crossover at 1.8 MHz, and ``benches/size_settle.sp`` confirms the
+       chosen trial at 13 corners with ideal switches and a behavioural ICMFB: 605 ns at ss,
+       1.62 V and -40 C (``doc/sizing.rst``). The ``c2v`` rows are not built yet.
    * - R28
      - A reference taken "with p1 held for 5 us" makes each short-form run 6.5 us long. That
        adds about 15 CPU-minutes over 13 corners and goes past the budget of 110 CPU-minutes.

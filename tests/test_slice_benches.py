@@ -25,7 +25,7 @@ EPSILON_0 = 8.8541878128e-12
 CASES = {"case_devices": "tests/cases/slice_devices.sp", "case_slew": "tests/cases/slice_slew.sp"}
 
 # Loads of the benches, and the slices of the slew deck
-CC = 3.2e-12
+CC = 2.4e-12
 CLOAD = 1.1e-12
 SLICES = 4
 
@@ -288,7 +288,7 @@ def test_dc_gain_from_the_operating_point(simulate, devices):
 
 
 @pytest.mark.xfail(strict=True, raises=Miss,
-                   reason="ac.gbw_mhz reads 2.77 MHz against gm1 / (2 pi Cc) = 3.77 MHz, 26 % under")
+                   reason="ac.gbw_mhz reads 3.63 MHz against gm1 / (2 pi Cc2) = 5.03 MHz, 28 % under")
 def test_gbw_from_pair_gm(simulate, devices):
     hand_mhz = devices["m1l"].gm / (2 * math.pi * CC) / 1e6
     print(f"gm1 {1e6 * devices['m1l'].gm:.2f} uS over {devices['m1l'].fingers} fingers, Cc {1e12 * CC:g} pF",

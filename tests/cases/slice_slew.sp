@@ -1,7 +1,7 @@
 Differential slew rate of four slices in unity feedback
 
 .param vcm = 0.75
-.param cc = 3.2p
+.param cc = 2.4p
 .param cload = 1.1p
 .param step = 0.5
 .csparam step = {step}

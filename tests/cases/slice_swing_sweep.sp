@@ -1,7 +1,7 @@
 Open-loop sweep of one slice across 1 V differential output
 
 .param vcm = 0.75
-.param cc = 3.2p
+.param cc = 2.4p
 .param cload = 1.1p
 
 vdd vdda 0 {vdd}

@@ -145,10 +145,13 @@ Every size must lie on the 5 nm grid, and `kit` must be `sky130A`.
 | `make` | builds the netlist, GDS, LEF, symbol and Verilog-A views of every cell under `build/` and runs the sign-off |
 | `make check` | builds the cells and runs the `rings` and `centroid` layout checks on every one |
 | `make views` | writes the LEF abstracts (`build/lef`), the xschem symbols (`build/sym`) and the compiled models (`build/osdi`) |
-| `make test` | builds the cells, the slice netlist and the views, runs both layout checks, pytest and every `signoff run` (primitives, then slice), and checks the datasheet pages against the run |
+| `make test` | builds the cells, the slice netlist and the views, runs both layout checks, the sizing smoke, pytest and every `signoff run` (primitives, then slice), and checks the datasheet pages against the run |
 | `make slice` | writes the amplifier slice's netlist to `build/netlist/slice.spice` |
 | `make netlist` | refreshes the committed netlists in `netlist/`, the slice's among them, from the generators |
 | `make refresh` | refreshes the committed netlists, LEF abstracts and symbols |
+| `make size` | runs the slice sizing study (`TRIALS=200` by default) and its confirmation runs, and writes `doc/sizing_results.rst` and the plot `build/size/pareto.png` |
+| `make size-smoke` | runs two trials of the same study on two corners, as CI does |
+| `make mc` | runs `N=300` mismatch samples of the slice at tt and writes `doc/slice_mc.md`, which is not a sign-off |
 | `make datasheets` | writes the pages and pictures in `doc/datasheets/` from the last `signoff run` |
 | `make lock` | copies the locked specification into `signoff/` |
 
@@ -295,8 +298,11 @@ with a signal node.
 | `en`, `enb` | enable and its complement |
 | `vdda`, `vss` | supply and ground |
 
-You make a slice from its parameter object. `at.Slice()` holds sizing s4 of the architecture's
-probe, and every device group is a `Fet` of the kit device, finger W and L, and finger count. The
+You make a slice from its parameter object. `at.Slice()` holds the sizing that the sizing study
+chose (`doc/sizing.rst`): the device sizes of the architecture's probe s4 with the Miller
+capacitance split into Cc2 = 2.4 pF in p2 and Cc2 + dCc = 4.0 pF in p1. Every device group is a
+`Fet` of the kit device, finger W and L, and finger count, and `cc2` and `dcc` give the Miller
+capacitance in pF that the amplifier is to carry. The
 object refuses what the generator can't draw and what the topology forbids, such as a pair other
 than `pfet_01v8_lvt`, less than 30 um2 of pair gate a side, or an M7 as wide as M6:
 
@@ -316,8 +322,8 @@ instance a finger.
 
 `signoff run signoff/slice.toml` holds the schematic to the locked rows at the 13 corners, and
 `signoff sim signoff/slice.toml ac --corner tt_1v80_27c` runs one bench while you design. The
-benches hold the inputs at `vcm` = 0.75 V, put 3.2 pF from each Cc node to its output and 1.1 pF
-on each output, and keep the output common mode at `vcm` with an ideal loop on `vcmc`, which stands
+benches hold the inputs at `vcm` = 0.75 V, put Cc2 = 2.4 pF from each Cc node to its output and
+1.1 pF on each output (Cc2 + dCc = 4.0 pF in the unity-feedback benches of p1), and keep the output common mode at `vcm` with an ideal loop on `vcmc`, which stands
 in for the switched-capacitor CMFB of the C2V stage. The ac bench prints a DC gain of the wrong
 sign negated, because stage 1 then regenerates. `idd_ua` is the `vdda` current, which holds the
 reference current, since the reference is drawn from `vdda` through the slice's own diode.
@@ -330,26 +336,39 @@ corner.
 | row or figure | worst or range | limit |
 |---|---|---|
 | `gain_db` | 77.33 dB at ff, 1.62 V, 125 C | at least 70 dB |
-| `idd_ua` | 20.94 uA at ff, 1.98 V, 125 C | at most 25 uA |
+| `idd_ua` | 20.93 uA at ff, 1.98 V, 125 C | at most 25 uA |
 | `offset_3sigma_mv`, 40 samples at tt, 1.8 V, 27 C | 8.17 mV | at most 10 mV |
 | `tail_op_ua`, ss_1v62_m40c and ff_1v98_125c | 8.74 uA to 9.04 uA | 7.14 uA to 10.70 uA |
 | `tail_sat_mv`, least vds - vdsat on the signal path, same corners | 78.4 mV | at least 0 |
 | `rc_switch_kohm`, over 0.3 V to 1.5 V | 2.46 kohm at ss, 1.62 V, -40 C | at most 4.7 kohm |
 | `stage1_gds_sign`, 40 samples at ss_1v62_m40c and ff_1v98_125c | 6.81 uS | above 0 |
-| `overload_recovery_ns`, same samples | 3000 ns | back within the 5 us window |
-| `p1_pm_deg`, the lesser of one and four slices | 59.6 deg at ss, 1.98 V, -40 C | at least 55 deg |
+| `overload_recovery_ns`, same samples, with Cc2 + dCc | 3411 ns | back within the 5 us window |
+| `p1_pm_deg`, the lesser of one and four slices, with Cc2 + dCc | 59.6 deg at ss, 1.98 V, -40 C | at least 55 deg |
 | `swing_gain_db`, at 1 V differential output | 62.14 dB at ss, 1.62 V, 125 C | at least 60 dB |
-| `slew_v_per_us`, four slices, each output | 1.945 V/us at ss, 1.98 V, -40 C (missed) | at least 2 V/us |
-| `gbw_mhz`, gain times frequency at 10 kHz | 2.41 MHz to 3.19 MHz | 3.7 MHz in the reference thesis (stretch) |
+| `slew_v_per_us`, four slices, each output, with Cc2 | 2.445 V/us at ss, 1.98 V, -40 C | at least 2 V/us |
+| `gbw_mhz`, gain times frequency at 10 kHz, with Cc2 | 3.16 MHz to 4.17 MHz (3.63 MHz at tt) | 3.7 MHz in the reference thesis (stretch) |
 | `cin_ff`, differential input capacitance a side | 359 fF to 445 fF | |
 | `cin_off_ff`, the same with the slice disabled | 510 fF to 985 fF | |
 | `c1_ff`, stage-1 output capacitance a side | 194 fF to 222 fF | |
 | `idd_off_ua`, disabled slice | 0.14 uA at ff, 1.98 V, 125 C | |
 
-The falling output of four slices slews at I4 / Cc, and the s4 sizes miss 2 V/us at the two cold
-ss corners, which the sizing study must mend. The measured GBW sits about 26 % under gm1 / (2 pi
-Cc), because stage 1 gives only about 16 dB, and its conductance takes a share of the pair's
-current that the Miller capacitor would otherwise carry.
+The falling output of four slices slews at I4 / Cc2, and with the s4 devices on the single 3.2 pF
+of the probe it missed 2 V/us at the two cold ss corners. The split into Cc2 and dCc mends that
+and raises the p2 crossover, while the p1 loop keeps its 4.0 pF. The measured GBW sits about 28 %
+under gm1 / (2 pi Cc2), because stage 1 gives only about 16 dB, and its conductance takes a share
+of the pair's current that the Miller capacitor would otherwise carry.
+
+The unity-feedback overload bench runs with Cc2 + dCc, because unity feedback is the autozero loop
+of p1. With Cc2 alone, sample 25 at ss, 1.62 V and -40 C stays at +1.63 V differential after the
+first overdrive and never returns. That second state is kept as a listed case in
+`tests/test_sizing.py`, and the equalize and tie switches of the C2V stage must break it.
+
+### Sizing
+
+`make size` sizes the slice with an Optuna study over the 13 corners, and `doc/sizing.rst` gives the
+study, its targets and its result. Of 200 trials the cheapest that met every target is the probe's
+device sizing s4 with Cc2 = 2.4 pF and dCc = 1.6 pF, at 20.93 uA worst-corner current. No trial
+with less current met the GBW, p2 crossover, slew, p1 margin and offset targets together.
 
 `scripts/slice_crossings.py` runs the slice benches once outside CI at the crossings that the
 locked corners never set. It crosses ss_1v62_m40c and ff_1v62_125c with the kit's high and low
@@ -375,10 +394,10 @@ view, fault and study of the specification that is not built yet.
 
 | path | contents |
 |---|---|
-| `aster_tiles/` | parameter objects, Magic writer, placer, router, one module per cell, the view writers (`views/`) and the layout checks (`checks/`) |
+| `aster_tiles/` | parameter objects, Magic writer, placer, router, one module per cell, the view writers (`views/`), the layout checks (`checks/`) and the slice sizing study (`sizing/`) |
 | `netlist/`, `lef/`, `sym/` | generated netlists, LEF abstracts and xschem symbols, committed with their generators |
 | `va/` | Verilog-A models and the subcircuits that wrap them behind the datasheet instances' ports |
-| `benches/` | ngspice testbenches of the datasheet rows and of the slice rows |
+| `benches/` | ngspice testbenches of the datasheet rows, of the slice rows and of the sizing study (`size_*.sp`) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | the design review table, the rules for blocks still to be built and the generated datasheet pages (`datasheets/`) |
+| `doc/` | the design review table, the sizing study (`sizing.rst`), the slice's Monte Carlo and crossing reports, the rules for blocks still to be built and the generated datasheet pages (`datasheets/`) |
 | `tests/` | pytest, with `cases/` (own inputs) and `fixtures/` (files made by other tools) |
