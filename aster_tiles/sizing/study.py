@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from aster_tiles.cells import slice as slice_cell
-from aster_tiles.params import DiffPair, Fet, ParamError, Resistor, Slice
+from aster_tiles.params import DiffPair, ParamError, Slice
 from aster_tiles.sizing import figures as study_figures
 from aster_tiles.sizing import runner
 from aster_tiles.sizing.figures import FigureError, TARGETS
