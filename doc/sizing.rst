@@ -102,8 +102,8 @@ A trial
 
 A trial runs four decks at each corner, each in a folder of its own with one ngspice thread. One
 slice instance stands for four in every deck, with a quarter of each capacitor outside it, because
-four equal slices on shared nets carry equal currents and ngspice takes about 20 s only to read a
-netlist of four slices.
+four equal slices on shared nets carry equal currents and ngspice takes about 9 s only to read a
+netlist of four slices, against about 1.5 s for one.
 
 .. list-table::
    :header-rows: 1
