@@ -25,9 +25,10 @@ $(VENV)/.stamp: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# Build every cell's GDS and netlist under build/
+# Build every cell's GDS and netlist under build/, then assemble the slice from its cells
 gds: setup
 	$(STAGE) gds $(PY) -m aster_tiles.builder gds $(CELL_FILES) --out build --jobs $(JOBS)
+	$(STAGE) slice-gds $(PY) -m aster_tiles.cells.slice_layout --build build --jobs $(JOBS) --picture build/slice.png
 
 # Write the amplifier slice's netlist under build/
 slice: setup
@@ -69,6 +70,8 @@ datasheets: setup
 check: gds
 	$(STAGE) rings $(PY) -m aster_tiles.checks.rings --gds build/gds $(CELL_FILES)
 	$(STAGE) centroid $(PY) -m aster_tiles.checks.centroid --gds build/gds $(CELL_FILES)
+	$(STAGE) slice-rings $(PY) -m aster_tiles.checks.block_rings --gds build/gds/slice.gds --block slice
+	$(STAGE) slice-centroid $(PY) -m aster_tiles.checks.centroid --block build/gds/slice.gds slice
 
 # Size the slice with Optuna over the 13 corners; resumes from build/size/journal
 TRIALS ?= 200

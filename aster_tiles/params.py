@@ -468,6 +468,10 @@ class Slice:
     # Shared Miller capacitance that the slice is sized for, in pF: Cc2 in p2 and Cc2 + dCc in p1
     cc2: float = 2.4
     dcc: float = 1.6
+    # Floorplan of the layout: rows of cells bottom to top, each left to right
+    floorplan: tuple[tuple[str, ...], ...] = (
+        ("bpc", "bpl", "bsrc", "tiep", "bnl", "bn2", "swn", "rc", "st2", "tien", "load", "m5"),
+        ("mh9", "m9", "swp", "src", "pair", "m4"))
     kit: str = KIT
 
     def __post_init__(self):

@@ -142,15 +142,27 @@ def strip_nets(unit: Unit, count: int) -> list[str]:
 
 
 def route_array(device: DeviceView, grid: list[list[Unit | Plate | Bipolar | None]], net_order: list[str],
-                origin: tuple[int, int] = (0, 0), stack: Stack = MOS_STACK) -> Routed:
-    """Place units on a pitch grid (rows bottom to top) and draw trunks, stubs and spines."""
+                origin: tuple[int, int] = (0, 0), stack: Stack = MOS_STACK,
+                mirrored: tuple[tuple[str, str], ...] = ()) -> Routed:
+    """Place units on a pitch grid (rows bottom to top) and draw trunks, stubs and spines.
+
+    Each pair (right, left) of `mirrored` puts the left net's spine left of the array, at the mirror
+    image of the right net's spine through the array centre."""
     routed = Routed()
     bx1, by1, bx2, by2 = device.bbox
     width = bx2 - bx1
     height = by2 - by1
     pitch = width + stack.column_gap
     columns = max(len(row) for row in grid)
+    left_of = {left: right for right, left in mirrored}
+    for right, left in mirrored:
+        if right not in net_order or left not in net_order or right in left_of or left == right:
+            raise ValueError(f"mirrored pair {right}/{left} is not two distinct nets of the cell")
+    right_nets = [net for net in net_order if net not in left_of]
+    left_columns = max((right_nets.index(right) + 1 for right in left_of.values()), default=0)
     x_left = origin[0] + stack.overhang
+    if left_columns:
+        x_left += left_columns * SPINE_PITCH + stack.overhang
     y = origin[1]
 
     # Allocate channel tracks: gate nets of the row below, a spare track, strip nets of the row above
@@ -181,7 +193,9 @@ def route_array(device: DeviceView, grid: list[list[Unit | Plate | Bipolar | Non
 
     array_right = x_left + columns * pitch - stack.column_gap
     spine_x = {net: array_right + stack.overhang + SPINE_PITCH // 2 + index * SPINE_PITCH
-               for index, net in enumerate(net_order)}
+               for index, net in enumerate(right_nets)}
+    for left, right in left_of.items():
+        spine_x[left] = x_left + array_right - spine_x[right]
     trunk_x1 = origin[0]
     trunk_x2 = max(spine_x.values()) + SPINE // 2 + TRUNK_OVERHANG
 

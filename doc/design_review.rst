@@ -4,8 +4,8 @@ Design review
 The C2V stage is a switched-capacitor front end whose two-stage amplifier is made of identical
 slices. Its plan went through three rounds of review. Today the six primitives are signed off by
 ``signoff run signoff/primitives.toml``, with the project's own ``rings`` and ``centroid`` layout
-checks, and the amplifier slice exists as a schematic that ``signoff run signoff/slice.toml`` holds
-to its locked rows. Each finding below names the test or run that covers it, or is marked "not
+checks, and the amplifier slice is a layout assembled from its cells, whose extracted netlist
+``signoff run signoff/slice.toml`` holds to its locked rows. Each finding below names the test or run that covers it, or is marked "not
 built yet" with the test that is planned for it. The open items stand in ``signoff/pending``
 until their tests pass.
 
@@ -132,8 +132,10 @@ every fix below. No requirement was eased.
        and the views, a clean clone of commit 54b2684 took 555 s wall and 38.7 CPU-minutes on 8
        cores, and 1113 s wall and 33.0 CPU-minutes pinned to 2 cores with ``taskset -c 0,1``.
        Of that, ``signoff run signoff/slice.toml`` took 22 CPU-minutes on 8 cores against the
-       19 of its budget line, and 19 on 2 cores. The ``c2v`` rows are not built, so their part
-       of the budget is still open (``study:ci_two_cores``).
+       19 of its budget line, and 19 on 2 cores. On the extracted slice layout the same run takes
+       about 41 CPU-minutes on 8 cores (5.8 minutes wall), against the 20 of the slice's two budget
+       lines. The ``c2v`` rows are not built, so their part of the budget is still open
+       (``study:ci_two_cores``).
 
 Second review
 -------------
@@ -279,6 +281,10 @@ only at the cost of GBW and slew.
        within 1 % at about 4.7 uA a side, while the same pair written with ``nf=4`` reads 21.75 %
        low. The slice netlist writes one ``nf=1`` instance a finger, and ``tests/test_slice.py``
        runs M6 and M8 as diodes at 0.58 uA a finger and holds their Vgs within 0.1 mV.
+       ``tests/test_slice_extracted.py`` compares the operating points of the schematic and of
+       the extracted slice at tt, 1.8 V and 27 C on 38 branches (one finger of each device group
+       and the ``vdda`` current) and holds each within 2 %. Every branch agreed within 0.001 %
+       but the Rc switches, which carry only leakage and read -0.32 % apart.
    * - R19
      - Rc = 40 kohm was derived from gm2 = 50 uS, but the long M8 unit gives a gm8 of 32 uS to
        52 uS. At ss and 125 C the value of 1/gm8 reaches 31 kohm, and the four-slice p1 margin
@@ -390,6 +396,63 @@ only at the cost of GBW and slew.
      - The reference is the p1 operating point from which the bench starts. In the review runs
        it equals a long p1 to within 1 nV.
      - Not built yet. Planned: the ``c2v`` row ``autozero_err_mv`` and the CI budget line.
+
+Block assembly review
+---------------------
+
+The block assembly of the layout went to one reviewer, who worked the kit's rules and three Magic
+runs. The assembler of ``aster_tiles/block.py`` and the slice layout carry the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run
+   * - R29
+     - A met4 track across a ``cap_mim_m3_1`` unit joins both plates to its net, and foreign met3
+       must keep 1.34 um from a plate, so a met3 drop into the middle of an array is illegal.
+     - high
+     - Cells with MiM units carry met3 and met4 obstructions over the plates with a 1.34 um halo,
+       tracks keep out, pins are reached at the spine ends, and only quiet nets cross an array,
+       on met5.
+     - Partly built. The assembler reads every obstruction and pin of a cell's LEF and refuses
+       block wiring that enters an obstruction or comes within 0.3 um of a pin on another net
+       (``tests/test_block.py``, a case just past and one just inside the spacing). The slice
+       holds no MiM unit, so its ``drc`` and ``lvs`` do not exercise the halo, and the
+       ``caparray`` LEF does not yet carry it. Planned: the ``amp`` block.
+   * - R30
+     - Each cell put all spines on its right, so a pair's mirror image fell where the cell had no
+       pin, and a clock track beside one summing-node track only couples about 22 fF.
+     - medium
+     - Cells mirror the spines of a matched pair about their own centre, shared tracks are a
+       palindrome about a ``vss`` shield, clocks run only beyond a shield, and an own check holds
+       each matched pair to equal extracted capacitance within 0.1 fF.
+     - Partly built. Every array cell of the slice places the spine of one net of each pair on
+       its left, at the mirror image of the other through the array centre, and the slice's
+       met4 tracks are a palindrome about ``vcmc`` with a supply track between every two signal
+       tracks. The ``resistor`` cell keeps its spines on the right. The matched-net check is not
+       built yet (``slice:matched_nets``).
+   * - R31
+     - Magic declares every p+ tap as the substrate, so an unwired p-tap ring matches in LVS, and
+       a ring check by net name passes it.
+     - medium
+     - At block level ``rings`` follows metal only from each ring to its assigned block pin.
+     - ``aster_tiles.checks.block_rings`` joins tap, licon, li, mcon and met1 to met4 only, and
+       ``make check`` runs it on the slice (18 of 18 rings). ``tests/test_block_rings.py`` removes
+       the met3 drop of one p+ ring's ``vss`` spine, and the check fails on that ring while LVS
+       still matches.
+   * - R32
+     - ``signoff`` checks only listed cells, with flat LVS, so a level that no configuration
+       lists is never judged.
+     - medium
+     - Every level (``slice``, ``amp``, ``c2v``, ``c2v_top``) is a listed cell with its six views.
+     - The slice is the listed cell of ``signoff/slice.toml``, and its ``drc``, ``lvs`` and
+       ``pex`` pass. Its LEF, symbol, Verilog-A model and datasheet page are not built yet, nor
+       the other levels.
 
 Primitive layout
 ----------------

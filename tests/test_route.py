@@ -304,3 +304,35 @@ def test_no_shorts_and_no_opens(name, cell, view):
         layers = {shapes[index][0] for index in found[0]}
         assert "metal3" in layers, f"{net} never reaches its spine"
     print(f"{name}: {len(shapes)} shapes, {len(pieces)} nets, no shorts or opens")
+
+
+# Spines of matched pairs mirrored about the cell centre
+
+def mirrored_pair_cell(mirrored):
+    cell = diffpair.make("pair_mirrored", DiffPair(device="pfet_01v8_lvt", w=5.0, l=1.0, fingers=4))
+    cell.mirrored = mirrored
+    return cell
+
+
+def test_mirrored_spines_are_images_through_the_array_centre():
+    view = fixture_view()
+    cell = mirrored_pair_cell((("gb", "ga"), ("db", "da")))
+    routed = cell.route(view)
+    units = [x for _, x, _ in routed.instances]
+    centre2 = min(units) + max(units) + view.bbox[0] + view.bbox[2]
+    for right, left in (("gb", "ga"), ("db", "da")):
+        r, l = routed.spines[right], routed.spines[left]
+        print(f"{right} spine at {(r[0] + r[2]) / 2}, {left} at {(l[0] + l[2]) / 2}, centre {centre2 / 2}")
+        assert r[0] + l[2] == centre2 and r[2] + l[0] == centre2
+        assert l[2] < min(units) + view.bbox[0] < max(units) + view.bbox[2] < r[0]
+    spans = {net: (rect[1], rect[3]) for net, rect in routed.spines.items()}
+    assert len(set(spans.values())) == 1
+    trunks = [s.rect for s in routed.shapes if s.layer == "metal2"]
+    assert all(t[0] <= routed.spines["ga"][0] and t[2] >= routed.spines["gb"][2] for t in trunks)
+
+
+def test_mirrored_pair_of_one_net_or_unknown_net_is_refused():
+    view = fixture_view()
+    for mirrored in ((("ga", "ga"),), (("ga", "nowhere"),), (("ga", "gb"), ("gb", "da"))):
+        with pytest.raises(ValueError, match="mirrored pair"):
+            mirrored_pair_cell(mirrored).route(view)

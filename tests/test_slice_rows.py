@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from aster_tiles import devices
 from aster_tiles.params import Slice
 from figures import parse_figures
 
@@ -27,8 +28,9 @@ def signoff_sim(config: str, bench: str, names: tuple[str, ...], out: Path, extr
     # Refuse a voided run, whose log can still hold figures
     line = [text for text in result.stdout.splitlines() if text.startswith(f"{bench} {CORNER}")]
     assert len(line) == 1 and "ngspice" not in line[0] and "failed" not in line[0], f"{bench}: {line}"
-    # Take the one run, whose folder also names any --at values
-    logs = sorted((out / "spec" / bench).glob(f"{CORNER}*/run.log"))
+    # Take the one run, whose folder also names any --at values; a command bench writes command.log
+    logs = sorted((out / "spec" / bench).glob(f"{CORNER}*/run.log")) + sorted(
+        (out / "spec" / bench).glob(f"{CORNER}*/command.log"))
     assert len(logs) == 1, f"{bench}: {len(logs)} run logs under {out}"
     return parse_figures(logs[0].read_text(), names, str(logs[0]))
 
@@ -40,20 +42,20 @@ def group_fingers(text: str, group: str) -> int:
 # Tail bench
 
 def test_tail_bench_counts_the_netlist_fingers():
-    bench = (ROOT / "benches" / "slice_tail.sp").read_text()
     netlist = (ROOT / "netlist" / "slice.spice").read_text()
-    found = re.search(r"^set tail_fingers = (\d+)$", bench, flags=re.M)
-    assert found, "slice_tail.sp sets no tail_fingers"
-    assert int(found.group(1)) == group_fingers(netlist, "M0") == 36
-    print(f"the tail bench adds {found.group(1)} fingers, as many as the netlist's M0")
+    found = devices.flatten(devices.parse(netlist, "netlist/slice.spice"), "slice")
+    params = Slice()
+    groups = devices.slice_groups(params)
+    tail = groups["M0"].find(found)
+    assert len(tail) == params.tail.fingers == group_fingers(netlist, "M0") == 36
+    print(f"the tail bench adds {len(tail)} fingers, as many as the netlist's M0")
 
-    # Find every device that the saturation loop reads in the netlist
-    devices = re.search(r"^foreach device (.+)$", bench, flags=re.M).group(1).split()
-    for device in devices:
-        path = device.split(".")[:-1]
-        instance = path[-1].upper()
-        assert re.search(rf"^{instance}\s", netlist, flags=re.M), f"{device}: no instance {instance}"
-    print(f"{len(devices)} devices of the saturation margin exist in the netlist")
+    # Find every group that the saturation margin reads in the netlist
+    names = devices.signal_path(params)
+    for name in names:
+        groups[name].find(found)
+    assert len(names) == 19
+    print(f"{len(names)} groups of the saturation margin exist in the netlist")
 
 
 def test_tail_current_from_the_mirror_ratio(tmp_path):

@@ -35,6 +35,7 @@ class ArrayCell:
     params: dict = field(default_factory=dict)
     pattern: list[list[str]] = field(default_factory=list)
     groups: dict[str, Unit] = field(default_factory=dict)
+    mirrored: tuple[tuple[str, str], ...] = ()
 
     stack = MOS_STACK
     tap_strips = True
@@ -85,7 +86,7 @@ class ArrayCell:
         return [p for p in self.ports if p != self.body] + [self.body]
 
     def route(self, view: DeviceView) -> Routed:
-        return route_array(view, self.grid, self.net_order(), stack=self.stack)
+        return route_array(view, self.grid, self.net_order(), stack=self.stack, mirrored=self.mirrored)
 
     def top_tcl(self, view: DeviceView, gds_path: str) -> str:
         routed = self.route(view)

@@ -2,8 +2,9 @@
 
 from __future__ import annotations
 
+import argparse
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
 from fractions import Fraction
 from pathlib import Path
 
@@ -15,6 +16,9 @@ from aster_tiles.route import Bipolar, Chain, Plate, Unit
 
 # A group centroid passes while it lies less than this many placement steps from the array centre
 CENTROID_LIMIT = Fraction(1)
+
+# Matched members of the slice that the block mode reads by default
+MATCHED = ("pair", "load", "st2")
 
 EMPTY = "-"
 UNKNOWN = "?"
@@ -85,10 +89,25 @@ def interior_point(polygon: kdb.Polygon, dbu: float) -> tuple[float, float]:
     return (sum(p.x for p in points) * dbu / len(points), sum(p.y for p in points) * dbu / len(points))
 
 
-def group_keys(cell) -> dict[tuple, str]:
-    """The nets each group's unit must show, keyed to the group name."""
+def block_groups(groups: dict, nets: dict[str, str]) -> dict:
+    """Each group's unit with its port nets renamed to the block nets on those ports."""
+    renamed = {}
+    for name, unit in groups.items():
+        values = {}
+        for item in fields(unit):
+            port = getattr(unit, item.name)
+            if port not in nets:
+                raise CentroidError(f"group {name}: port {port} has no block net")
+            values[item.name] = nets[port]
+        renamed[name] = type(unit)(**values)
+    return renamed
+
+
+def group_keys(cell, nets: dict[str, str] | None = None) -> dict[tuple, str]:
+    """The nets each group's unit must show, keyed to the group name; nets renames ports to block nets."""
     keys: dict[tuple, str] = {}
-    for name, unit in cell.groups.items():
+    groups = cell.groups if nets is None else block_groups(cell.groups, nets)
+    for name, unit in groups.items():
         if isinstance(unit, Plate):
             key = ("plate", unit.top, unit.bottom)
         elif isinstance(unit, Unit):
@@ -282,9 +301,9 @@ def describe(key: tuple) -> str:
     return f"gate {key[1]}, source/drain {', '.join(sorted(key[2]))}"
 
 
-def read_sites(layout: Layout, cell) -> tuple[list[list[str]], list[str]]:
+def read_sites(layout: Layout, cell, nets: dict[str, str] | None = None) -> tuple[list[list[str]], list[str]]:
     """Group name of every site (rows bottom to top) and the reasons any unit failed to classify."""
-    keys = group_keys(cell)
+    keys = group_keys(cell, nets)
     kind = next(iter(keys))[0]
     placements = [p for p in layout.placements if p.cell == cell.unit_name]
     if not placements:
@@ -393,14 +412,15 @@ def check_order(name: str, order: list[list[str]], pattern: list[list[str]], gro
     return result
 
 
-def check_cell(layout: Layout, cell) -> Result:
+def check_cell(layout: Layout, cell, nets: dict[str, str] | None = None, name: str | None = None) -> Result:
     """Order, centroids and dummy ring of one cell read back from its layout."""
+    name = name or cell.name
     try:
-        order, problems = read_sites(layout, cell)
+        order, problems = read_sites(layout, cell, nets)
     except (CentroidError, LayoutError) as error:
-        return Result(cell.name, errors=[str(error)])
+        return Result(name, errors=[str(error)])
     ring_asked = getattr(cell, "dummy_ring_asked", True)
-    result = check_order(cell.name, order, cell.pattern, cell.groups, ring_asked)
+    result = check_order(name, order, cell.pattern, cell.groups, ring_asked)
     result.unclassified = problems
     return result
 
@@ -413,7 +433,65 @@ def check_file(gds: Path, cell) -> Result:
     return check_cell(layout, cell)
 
 
+def check_block(gds: Path, member: str, cell, nets: dict[str, str] | None = None,
+                block: str | None = None) -> Result:
+    """Order, centroids and dummy ring of one cell placed in a block, its units named by block nets.
+
+    The member is the instance name or the cell name in the block's top cell, and nets gives the
+    block net on each port of the cell (the same names when omitted)."""
+    try:
+        layout = load(gds, block, member, nets if nets is not None else {port: port for port in cell.ports})
+    except LayoutError as error:
+        return Result(member, errors=[str(error)])
+    return check_cell(layout, cell, nets, member)
+
+
+def block_members(block, placed, names) -> list[tuple[str, object, dict[str, str]]]:
+    """Key, cell object and port nets of each named member of a block spec."""
+    members = {member.key: member for member in block.members}
+    unknown = [name for name in names if name not in members]
+    if unknown:
+        raise CentroidError(f"block {block.name} has no member {', '.join(unknown)}")
+    cells = {p.cell.name: p.cell for p in placed}
+    return [(name, cells[members[name].cell], dict(members[name].nets)) for name in names]
+
+
+def block_main(argv: list[str]) -> int:
+    from aster_tiles.cells.slice_layout import spec
+    from aster_tiles.params import Slice
+
+    parser = argparse.ArgumentParser(prog="python -m aster_tiles.checks.centroid --block",
+                                     description="Read the matched arrays of a slice back from the block GDS.")
+    parser.add_argument("--block", type=Path, required=True, metavar="GDS", help="GDS of the assembled slice")
+    parser.add_argument("name", help="top cell of the slice (the --name of slice_layout)")
+    parser.add_argument("--members", nargs="+", default=list(MATCHED), metavar="KEY",
+                        help=f"instance keys to check (default {' '.join(MATCHED)})")
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code
+    try:
+        members = block_members(*spec(Slice(), args.name), args.members)
+    except CentroidError as error:
+        print(f"centroid: {error}", file=sys.stderr)
+        return 2
+
+    passed = 0
+    for key, cell, nets in members:
+        try:
+            result = check_block(args.block, key, cell, nets, args.name)
+        except Exception as error:  # a crash on one member fails it and the run goes on
+            result = Result(key, errors=[f"check crashed: {type(error).__name__}: {error}"])
+        print("\n".join(result.report()), flush=True)
+        passed += result.passed
+    print(f"centroid: {passed} of {len(members)} members of {args.name} pass")
+    return 0 if passed == len(members) else 1
+
+
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if any(arg == "--block" or arg.startswith("--block=") for arg in argv):
+        return block_main(argv)
     try:
         cells, folder = cell_arguments("centroid", "Read unit order, centroids and dummy ring back from GDS.", argv)
     except SystemExit as stop:

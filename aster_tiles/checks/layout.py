@@ -42,6 +42,10 @@ TEXTS = {
 }
 
 
+# GDS property that holds an instance name
+NAME_PROPERTY = 61
+
+
 class LayoutError(Exception):
     """A GDS that cannot be read or does not hold the expected cell."""
 
@@ -137,9 +141,9 @@ def _top(layout: kdb.Layout, path: Path, name: str | None) -> kdb.Cell:
     return top
 
 
-def _placements(layout: kdb.Layout, top: kdb.Cell) -> list[Placement]:
+def _placements(layout: kdb.Layout, cell: kdb.Cell, outer: kdb.DCplxTrans | None = None) -> list[Placement]:
     found = []
-    for instance in top.each_inst():
+    for instance in cell.each_inst():
         child = instance.cell
         for index in range(instance.size()) if instance.is_regular_array() else [None]:
             trans = instance.dcplx_trans
@@ -148,34 +152,67 @@ def _placements(layout: kdb.Layout, top: kdb.Cell) -> list[Placement]:
                 a, b = index % na, index // na
                 disp = trans.disp + instance.da * a + instance.db * b
                 trans = kdb.DCplxTrans(trans.mag, trans.angle, trans.is_mirror(), disp)
+            if outer is not None:
+                trans = outer * trans
             box = trans * child.dbbox()
             found.append(Placement(child.name, trans.disp.x, trans.disp.y,
                                    (box.left, box.bottom, box.right, box.top)))
     return found
 
 
-def _labels(layout: kdb.Layout, top: kdb.Cell) -> list[Label]:
+def _labels(layout: kdb.Layout, cell: kdb.Cell, outer: kdb.DCplxTrans | None = None,
+            rename: dict[str, str] | None = None, path: Path | None = None) -> list[Label]:
     found = []
+    outer = outer or kdb.DCplxTrans()
     for layer, (number, datatype) in TEXTS.items():
         index = layout.find_layer(number, datatype)
         if index is None:
             continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                point = shape.dtext.trans.disp
-                found.append(Label(shape.text_string, layer, point.x, point.y))
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            disp = shape.dtext.trans.disp
+            point = outer * kdb.DPoint(disp.x, disp.y)
+            text = shape.text_string
+            if rename is not None:
+                if text not in rename:
+                    raise LayoutError(f"{path}: label {text} of {cell.name} has no block net")
+                text = rename[text]
+            found.append(Label(text, layer, point.x, point.y))
     return found
 
 
-def load(path: str | Path, name: str | None = None) -> Layout:
-    """Read one GDS, flatten its top cell and extract its nets."""
+def _member(top: kdb.Cell, path: Path, name: str) -> kdb.Instance:
+    """The one instance of the top cell that carries this instance name or cell name."""
+    found = [i for i in top.each_inst() if name in (i.property(NAME_PROPERTY), i.cell.name)]
+    if not found:
+        raise LayoutError(f"{path}: {top.name} has no instance or cell named {name}")
+    if len(found) > 1 or found[0].size() > 1:
+        raise LayoutError(f"{path}: {top.name} places {name} more than once")
+    return found[0]
+
+
+def load(path: str | Path, name: str | None = None, member: str | None = None,
+         nets: dict[str, str] | None = None) -> Layout:
+    """Read one GDS, flatten its top cell and extract its nets.
+
+    With a member, the placements are the units inside that instance of the top cell, and the
+    member's own port labels join the top cell's labels, renamed by nets (port to block net)."""
     path = Path(path)
     layout = read_gds(path)
     top = _top(layout, path, name)
-    placements = _placements(layout, top)
 
-    # Read port labels before flattening, because kit cells carry terminal labels of their own
-    labels = _labels(layout, top)
+    # Read port labels before flattening, because kit cells carry terminal labels of their own. A
+    # member's nets take names from both the top cell and the member, so that a block net wired to
+    # the wrong port reads as a short.
+    if member is None:
+        placements = _placements(layout, top)
+        labels = _labels(layout, top)
+    else:
+        instance = _member(top, path, member)
+        trans = instance.dcplx_trans
+        placements = _placements(layout, instance.cell, trans)
+        labels = _labels(layout, top) + _labels(layout, instance.cell, trans, nets, path)
     top.flatten(-1, True)
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))

@@ -40,6 +40,9 @@ class Abstract:
     pins: dict[str, set[str]] = field(default_factory=dict)
     obstructions: set[str] = field(default_factory=set)
     cell_class: str = ""
+    # Rectangles as (layer, x1, y1, x2, y2) in microns, relative to the macro's origin point
+    pin_shapes: dict[str, list[tuple[str, float, float, float, float]]] = field(default_factory=dict)
+    obstruction_shapes: list[tuple[str, float, float, float, float]] = field(default_factory=list)
 
 
 # Reading and checking
@@ -86,8 +89,9 @@ def numbers(words: list[str], count: int, where: str) -> list[float]:
     return [float(word) for word in words]
 
 
-def read_geometry(lines: list[tuple[int, list[str]]], start: int, end_word: str, path: str) -> tuple[int, set[str]]:
-    """Layers of a PORT or OBS block; returns the index after its END line."""
+def read_geometry(lines: list[tuple[int, list[str]]], start: int, end_word: str, path: str,
+                  shapes: list | None = None) -> tuple[int, set[str]]:
+    """Layers of a PORT or OBS block, its rectangles added to `shapes`; returns the index after its END line."""
     layers: set[str] = set()
     layer = None
     index = start
@@ -108,6 +112,8 @@ def read_geometry(lines: list[tuple[int, list[str]]], start: int, end_word: str,
             if x2 <= x1 or y2 <= y1:
                 raise LefError(f"{where}: empty RECT")
             layers.add(layer)
+            if shapes is not None:
+                shapes.append((layer, x1, y1, x2, y2))
         elif body[0] == "POLYGON":
             if layer is None or len(body) < 7 or len(body) % 2 == 0:
                 raise LefError(f"{where}: garbled POLYGON")
@@ -159,6 +165,8 @@ def read_macro(lines: list[tuple[int, list[str]]], start: int, name: str, path: 
     cell_class = ""
     pins: dict[str, set[str]] = {}
     obstructions: set[str] = set()
+    pin_shapes: dict[str, list] = {}
+    obstruction_shapes: list = []
     index = start
     while index < len(lines):
         number, words = lines[index]
@@ -168,16 +176,18 @@ def read_macro(lines: list[tuple[int, list[str]]], start: int, name: str, path: 
                 raise LefError(f"{where}: '{' '.join(words)}' where END {name} is expected")
             if size is None:
                 raise LefError(f"{path}: macro {name} has no SIZE")
-            return Abstract(name, size, origin or (0.0, 0.0), pins, obstructions, cell_class), index + 1
+            return Abstract(name, size, origin or (0.0, 0.0), pins, obstructions, cell_class, pin_shapes,
+                            obstruction_shapes), index + 1
         if words[0] == "PIN":
             if len(words) != 2:
                 raise LefError(f"{where}: garbled PIN line")
             if words[1] in pins:
                 raise LefError(f"{where}: pin {words[1]} listed twice")
-            pins[words[1]], index = read_pin(lines, index + 1, words[1], path)
+            pin_shapes[words[1]] = []
+            pins[words[1]], index = read_pin(lines, index + 1, words[1], path, pin_shapes[words[1]])
             continue
         if words == ["OBS"]:
-            index, layers = read_geometry(lines, index + 1, "OBS", path)
+            index, layers = read_geometry(lines, index + 1, "OBS", path, obstruction_shapes)
             obstructions |= layers
             continue
         body = statement(words, where)
@@ -196,7 +206,8 @@ def read_macro(lines: list[tuple[int, list[str]]], start: int, name: str, path: 
     raise LefError(f"{path}: macro {name} is not closed")
 
 
-def read_pin(lines: list[tuple[int, list[str]]], start: int, name: str, path: str) -> tuple[set[str], int]:
+def read_pin(lines: list[tuple[int, list[str]]], start: int, name: str, path: str,
+             shapes: list | None = None) -> tuple[set[str], int]:
     layers: set[str] = set()
     index = start
     while index < len(lines):
@@ -209,7 +220,7 @@ def read_pin(lines: list[tuple[int, list[str]]], start: int, name: str, path: st
                 raise LefError(f"{path}: pin {name} has no shape")
             return layers, index + 1
         if words == ["PORT"]:
-            index, found = read_geometry(lines, index + 1, "PORT", path)
+            index, found = read_geometry(lines, index + 1, "PORT", path, shapes)
             layers |= found
             continue
         statement(words, where)

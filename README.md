@@ -143,7 +143,8 @@ Every size must lie on the 5 nm grid, and `kit` must be `sky130A`.
 | command | what it does |
 |---|---|
 | `make` | builds the netlist, GDS, LEF, symbol and Verilog-A views of every cell under `build/` and runs the sign-off |
-| `make check` | builds the cells and runs the `rings` and `centroid` layout checks on every one |
+| `make gds` | builds every cell's GDS and netlist, assembles the slice into `build/gds/slice.gds` and draws `build/slice.png` |
+| `make check` | builds the cells and the slice and runs the `rings` and `centroid` layout checks on every one, and at block level on the slice |
 | `make views` | writes the LEF abstracts (`build/lef`), the xschem symbols (`build/sym`) and the compiled models (`build/osdi`) |
 | `make test` | builds the cells, the slice netlist and the views, runs both layout checks, the sizing smoke, pytest and every `signoff run` (primitives, then slice), and checks the datasheet pages against the run |
 | `make slice` | writes the amplifier slice's netlist to `build/netlist/slice.spice` |
@@ -245,6 +246,40 @@ The `centroid` check reads a resistor segment by walking its chain. It starts at
 follows the segments through their unlabelled links, and must end at `nK`. A pnp unit is read by its
 emitter and base nets.
 
+## Assembling a block
+
+A block is a Magic top cell that places the library's own cells, each in its guard ring, and wires
+them together. You describe it with a `BlockSpec` (`aster_tiles/block.py`): its members (a key,
+the cell, and the block net on each of the cell's ports), its floorplan (rows of keys, bottom to
+top, each left to right), its ports, the nets that run the length of the block on met4, and the
+inner nets to label. `build_block` reads each cell's pins and obstructions from its LEF abstract
+and writes the block's GDS with Magic.
+
+| step | rule |
+|---|---|
+| placement | cells of a row stand 1.4 um apart, which clears the 1.27 um of nwell.2a between n-wells at different potentials, with 0.7 um at each block edge so that blocks abut at the same spacing; the lower row is aligned to the channel at its top, the upper row at its bottom |
+| channel | one channel between the two rows, as tall as its met2 trunks (0.8 um pitch, packed by the left-edge rule) or its met4 tracks (1.4 um pitch), whichever needs more |
+| shared nets | full-width met4 tracks in the channel, reaching both block edges, in the order the spec gives (a net may have several tracks) |
+| other nets | one met2 trunk from the first pin to the last |
+| pins | met3 drops from the end of every cell spine into the channel, with via2 onto the trunk or via3 onto each track of the net; a cell of the upper row is moved right until none of its drops comes within 0.7 um of a drop of the lower row |
+| clearance | block wiring never enters a cell's obstruction and keeps 0.3 um from its pins on other nets |
+
+The slice is built this way, and you can draw it from any `Slice` object:
+
+```python
+from pathlib import Path
+from aster_tiles.cells import slice_layout
+
+assembly = slice_layout.build(at.Slice(), Path("build"), jobs=2)   # build/gds/slice.gds
+print(f"slice: {assembly.area_um2():.0f} um2")
+```
+
+A floorplan whose rows overlap, a row that places an unknown cell, a pin that no cell declares, a
+net that reaches only one pin and is no port, and a missing or garbled LEF are refused with a
+`BlockError` that names them. The router joins at most two rows, through one channel, and a
+floorplan of more rows is refused. The shared tracks run in the channel between the rows rather
+than over the cells.
+
 ## Datasheet rows
 
 `signoff run signoff/primitives.toml` holds each datasheet instance of `cells.toml` to its rows at
@@ -320,37 +355,87 @@ at.Slice(m7_fingers=6)
 `xamp inp inn outp outn ccp ccn vcmc ibias en enb vdda vss slice`. Every device is one `nf=1`
 instance a finger.
 
-`signoff run signoff/slice.toml` holds the schematic to the locked rows at the 13 corners, and
-`signoff sim signoff/slice.toml ac --corner tt_1v80_27c` runs one bench while you design. The
+`signoff run signoff/slice.toml` holds the extracted layout to the locked rows at the 13 corners,
+and `signoff sim signoff/slice.toml ac --corner tt_1v80_27c` runs one bench while you design (add
+`--schematic` to run the committed netlist instead). The
 benches hold the inputs at `vcm` = 0.75 V, put Cc2 = 2.4 pF from each Cc node to its output and
 1.1 pF on each output (Cc2 + dCc = 4.0 pF in the unity-feedback benches of p1), and keep the output common mode at `vcm` with an ideal loop on `vcmc`, which stands
 in for the switched-capacitor CMFB of the C2V stage. The ac bench prints a DC gain of the wrong
 sign negated, because stage 1 then regenerates. `idd_ua` is the `vdda` current, which holds the
 reference current, since the reference is drawn from `vdda` through the slice's own diode.
 
-The slice has no layout yet, so every row is met on the schematic only and stays open in
-`signoff/pending`. The figures below come from `signoff run signoff/slice.toml` (`SIGNOFF OPEN`),
-as the worst of the row's corners (all 13 unless named), or of 40 mismatch samples at each named
-corner.
+### Slice layout
 
-| row or figure | worst or range | limit |
-|---|---|---|
-| `gain_db` | 77.33 dB at ff, 1.62 V, 125 C | at least 70 dB |
-| `idd_ua` | 20.93 uA at ff, 1.98 V, 125 C | at most 25 uA |
-| `offset_3sigma_mv`, 40 samples at tt, 1.8 V, 27 C | 8.17 mV | at most 10 mV |
-| `tail_op_ua`, ss_1v62_m40c and ff_1v98_125c | 8.74 uA to 9.04 uA | 7.14 uA to 10.70 uA |
-| `tail_sat_mv`, least vds - vdsat on the signal path, same corners | 78.4 mV | at least 0 |
-| `rc_switch_kohm`, over 0.3 V to 1.5 V | 2.46 kohm at ss, 1.62 V, -40 C | at most 4.7 kohm |
-| `stage1_gds_sign`, 40 samples at ss_1v62_m40c and ff_1v98_125c | 6.81 uS | above 0 |
-| `overload_recovery_ns`, same samples, with Cc2 + dCc | 3411 ns | back within the 5 us window |
-| `p1_pm_deg`, the lesser of one and four slices, with Cc2 + dCc | 59.6 deg at ss, 1.98 V, -40 C | at least 55 deg |
-| `swing_gain_db`, at 1 V differential output | 62.14 dB at ss, 1.62 V, 125 C | at least 60 dB |
-| `slew_v_per_us`, four slices, each output, with Cc2 | 2.445 V/us at ss, 1.98 V, -40 C | at least 2 V/us |
-| `gbw_mhz`, gain times frequency at 10 kHz, with Cc2 | 3.16 MHz to 4.17 MHz (3.63 MHz at tt) | 3.7 MHz in the reference thesis (stretch) |
-| `cin_ff`, differential input capacitance a side | 359 fF to 445 fF | |
-| `cin_off_ff`, the same with the slice disabled | 510 fF to 985 fF | |
-| `c1_ff`, stage-1 output capacitance a side | 194 fF to 222 fF | |
-| `idd_off_ua`, disabled slice | 0.14 uA at ff, 1.98 V, 125 C | |
+`make gds` draws the slice from the default `Slice` object with the block assembler
+(`aster_tiles/cells/slice_layout.py`), writes `build/gds/slice.gds` and draws it into
+`build/slice.png`. The picture is not committed. Every cell stands in its own guard ring, and
+every transistor is one `nf=1` unit of the kit's generator.
+
+| key | contents | unit | ring |
+|---|---|---|---|
+| `pair` | M1, cross-quad `diffpair` of 8 fingers a unit inside a ring of dummy units | `pfet_01v8_lvt` 7/1.5 | n+ on `tail` |
+| `src` | reference diode (4 fingers), tail (36) and M3 of each side (8), common centroid in 4 x 14 inside a ring of dummy units | `pfet_01v8` 4/2 | n+ on `vdda` |
+| `m4`, `m9`, `mh9` | M4, M9 and the M9 headers of both sides, each an ABBA row between end dummies | `pfet_01v8_lvt` 4/1, `pfet_01v8` 6/6, `pfet_01v8` 4/0.5 | n+ on `vdda` |
+| `swp`, `swn` | p and n halves of both Rc switches, ABAB BABA rows | lvt 2/0.35 | n+ on `vdda`, p+ on `vss` |
+| `load` | M6 and M7 of both sides, two rows inside a ring of dummy units, the upper row the lower one turned by 180 degrees with the sides swapped | `nfet_01v8` 2/1 | p+ on `vss` |
+| `st2` | M8 and M8C of both sides, placed as `load` | `nfet_01v8` 2/1 | p+ on `vss` |
+| `m5` | M5 of both sides, ABBA | `nfet_01v8` 4/0.5 | p+ on `vss` |
+| `rc` | Rc of both sides, 8 segments each, ABBA | `res_xhigh_po` 0.69 x 1.89 | p+ on `vss` |
+| `tien`, `tiep` | enable ties to `vss` (with the copy of M5 in its bias) and to `vdda` | `nfet_01v8` and `pfet_01v8` 1/0.5 | p+ on `vss`, n+ on `vdda` |
+| `bsrc`, `bpl`, `bpc`, `bnl`, `bn2` | the devices of the four bias branches, grouped by unit | | by kind |
+
+The floorplan is a field of `Slice`: the n cells and the small p cells in the lower row, the pair,
+the sources, M4, M9, the headers and the p switches in the upper row. Each array cell places the
+spine of one net of every side pair (`s1l` and `s1r`, `fl` and `fr`, the outputs, the Cc nodes
+and the rest) on its left, at the mirror image of the other through the array centre. The nets
+that slices share cross the slice on 15 met4 tracks, from the bottom: `vss`, `outp`, `vdda`, `ccp`,
+`vss`, `inp`, `vdda`, `vcmc`, then the same back to `vss` with the other side's nets, so a row of
+slices abuts with no routing of its own. `en`, `enb` and `ibias` are each slice's own, because a
+disabled slice ties its `ibias` to `vdda`, and they run on met2 trunks with their labels.
+
+`make check` runs the `rings` check at block level on the slice, which follows metal alone from
+each ring to its block net, and the `centroid` check on the pair, `load` and `st2` inside it:
+
+```sh
+.venv/bin/python -m aster_tiles.checks.block_rings --gds build/gds/slice.gds --block slice
+.venv/bin/python -m aster_tiles.checks.centroid --block build/gds/slice.gds slice
+```
+
+### Slice rows
+
+`signoff run signoff/slice.toml` holds the netlist that Magic extracts from the slice layout, with
+its wiring capacitance, to every row. The table gives the worst of the row's corners (all 13 unless
+named), or of 40 mismatch samples at each named corner, on the schematic and after extraction.
+
+| row or figure | schematic | extracted | limit |
+|---|---|---|---|
+| `gain_db` | 77.33 dB at ff, 1.62 V, 125 C | 77.33 dB at ff, 1.62 V, 125 C | at least 70 dB |
+| `idd_ua` | 20.93 uA at ff, 1.98 V, 125 C | 20.93 uA at ff, 1.98 V, 125 C | at most 25 uA |
+| `offset_3sigma_mv`, 40 samples at tt, 1.8 V, 27 C | 8.17 mV | 8.08 mV | at most 10 mV |
+| `tail_op_ua`, ss_1v62_m40c and ff_1v98_125c | 8.74 uA to 9.04 uA | 8.74 uA to 9.04 uA | 7.14 uA to 10.70 uA |
+| `tail_sat_mv`, least vds - vdsat on the signal path, same corners | 78.4 mV | 78.4 mV | at least 0 |
+| `rc_switch_kohm`, over 0.3 V to 1.5 V | 2.46 kohm at ss, 1.62 V, -40 C | 2.46 kohm | at most 4.7 kohm |
+| `stage1_gds_sign`, 40 samples at ss_1v62_m40c and ff_1v98_125c | 6.81 uS | 7.17 uS | above 0 |
+| `overload_recovery_ns`, same samples, with Cc2 + dCc | 3411 ns | 3630 ns | back within the 5 us window |
+| `p1_pm_deg`, the lesser of one and four slices, with Cc2 + dCc | 59.6 deg at ss, 1.98 V, -40 C | 37.4 deg at ss, 1.98 V, -40 C, missed | at least 55 deg |
+| `swing_gain_db`, at 1 V differential output | 62.14 dB at ss, 1.62 V, 125 C | 62.14 dB at ss, 1.62 V, 125 C | at least 60 dB |
+| `slew_v_per_us`, four slices, each output, with Cc2 | 2.445 V/us at ss, 1.98 V, -40 C | 2.095 V/us at tt, 1.8 V, 27 C | at least 2 V/us |
+| `gbw_mhz`, gain times frequency at 10 kHz, with Cc2 | 3.16 MHz to 4.17 MHz (3.63 MHz at tt) | 3.14 MHz to 4.15 MHz (3.61 MHz at tt) | 3.7 MHz in the reference thesis (stretch) |
+| `cin_ff`, differential input capacitance a side | 359 fF to 445 fF | 486 fF to 572 fF | |
+| `cin_off_ff`, the same with the slice disabled | 510 fF to 985 fF | 632 fF to 1107 fF | |
+| `c1_ff`, stage-1 output capacitance a side | 194 fF to 222 fF | 436 fF to 465 fF | |
+| `idd_off_ua`, disabled slice | 0.14 uA at ff, 1.98 V, 125 C | 0.14 uA | |
+| area | | 31357 um2, 295.96 um x 105.95 um | |
+
+The miss comes from wiring capacitance that the schematic sizing never saw. At tt, 1.8 V and 27 C the extracted C1 reads 446 fF
+against 204 fF on the schematic. With every extracted capacitor removed it reads 214 fF, so the
+drain junctions add 10 fF and the wiring about 232 fF. About 137 fF of that lies on `s1l` and
+`s1r` themselves, and the rest reaches them through Rc from the Cc nodes, whose met4 tracks run
+the width of the slice. The higher C1 lowers the second pole of the four-slice p1 loop, and the
+margin falls from 59.6 deg to 37.4 deg. A layout with a quarter of the wiring capacitance would
+still give only 50.5 deg at ss, 1.98 V and -40 C, and a shorter Rc (about 30 kohm) gives 48.3 deg,
+so the row needs a new sizing with the parasitics of the layout (`study:sizing` in
+`signoff/pending`). The slew row holds, but with 5 % of margin instead of 22 %.
 
 The falling output of four slices slews at I4 / Cc2, and with the s4 devices on the single 3.2 pF
 of the probe it missed 2 V/us at the two cold ss corners. The split into Cc2 and dCc mends that
@@ -394,7 +479,7 @@ view, fault and study of the specification that is not built yet.
 
 | path | contents |
 |---|---|
-| `aster_tiles/` | parameter objects, Magic writer, placer, router, one module per cell, the view writers (`views/`), the layout checks (`checks/`) and the slice sizing study (`sizing/`) |
+| `aster_tiles/` | parameter objects, Magic writer, placer, router, block assembler (`block.py`), one module per cell, the view writers (`views/`), the layout checks (`checks/`) and the slice sizing study (`sizing/`) |
 | `netlist/`, `lef/`, `sym/` | generated netlists, LEF abstracts and xschem symbols, committed with their generators |
 | `va/` | Verilog-A models and the subcircuits that wrap them behind the datasheet instances' ports |
 | `benches/` | ngspice testbenches of the datasheet rows, of the slice rows and of the sizing study (`size_*.sp`) |
