@@ -132,9 +132,10 @@ every fix below. No requirement was eased.
        and the views, a clean clone of commit 54b2684 took 555 s wall and 38.7 CPU-minutes on 8
        cores, and 1113 s wall and 33.0 CPU-minutes pinned to 2 cores with ``taskset -c 0,1``.
        Of that, ``signoff run signoff/slice.toml`` took 22 CPU-minutes on 8 cores against the
-       19 of its budget line, and 19 on 2 cores. On the extracted slice layout the same run takes
-       about 41 CPU-minutes on 8 cores (5.8 minutes wall), against the 20 of the slice's two budget
-       lines. The ``c2v`` rows are not built, so their part of the budget is still open
+       19 of its budget line, and 19 on 2 cores. On the extracted slice layout the same run took
+       39.3 CPU-minutes on 8 cores (315 s wall) in a clean clone of commit 65aa294, against the 20
+       of the slice's two budget lines, and the whole CI run took 1045 s wall and 67.9
+       CPU-minutes. The ``c2v`` rows are not built, so their part of the budget is still open
        (``study:ci_two_cores``).
 
 Second review

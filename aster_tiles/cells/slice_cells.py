@@ -8,7 +8,7 @@ from fractions import Fraction
 from functools import lru_cache
 
 from aster_tiles.cells import diffpair, resistor
-from aster_tiles.cells.array import ArrayCell, plural
+from aster_tiles.cells.array import ArrayCell
 from aster_tiles.params import Fet, GuardRing, ParamError, Slice, device_info, tap_for
 from aster_tiles.place import DUMMY, common_centroid, spread, surround
 from aster_tiles.route import Unit
