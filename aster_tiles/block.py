@@ -210,8 +210,7 @@ def assemble(spec: BlockSpec, lef_dir: Path) -> Assembly:
 
     # Place the lower row, then the upper row clear of the lower row's drop columns
     place_row(0, 0, True, [])
-    routed = {net for net, pins in pins_of_net.items()}
-    lower_drops = [((p.rect[0] + p.rect[2]) // 2) for p in assembly.pins if p.net in routed]
+    lower_drops = [(p.rect[0] + p.rect[2]) // 2 for p in assembly.pins]
 
     # Pack trunks of the nets that no met4 track carries by the left-edge rule
     shared = list(spec.shared)
