@@ -62,7 +62,8 @@ every fix below. No requirement was eased.
      - medium
      - ``ibias`` is at most 1 uA. Each slice has its own bias branch and CMFB bias replica, the
        devices in a disabled slice's supply path are regular-Vt, and the scale figure counts
-       ``vdda`` plus ``ibias``.
+       ``vdda`` plus ``ibias``. The ``ibias`` sink of a disabled slice is switched off with it,
+       because a sink left on draws its 1 uA from ``vdda`` through the slice's tie.
      - Not built yet. Planned: an ``amp`` bench with every slice off at tt_1v80_27c and
        ff_1v98_125c that prints the fixed current (under 1 uA), the ``c2v:spec:mid_scale_pct``
        row, and one comparison of that row with the formula.

@@ -320,8 +320,8 @@ sources and four bias branches of about 0.25 uA each are mirrored. The cascode g
 M8C come from copies of those devices stacked on long devices with the same gate, which hold the
 Vds of the devices below at their vdsat plus a margin. When `en` is low, regular-Vt devices pull
 every bias gate and every inner node of the slice to a rail and a header opens each M9, so a
-disabled slice draws only leakage and leaves nothing floating. No enable switch stands in series
-with a signal node.
+disabled slice leaves nothing floating, and it draws only leakage once its `ibias` sink is off.
+No enable switch stands in series with a signal node.
 
 | port | use |
 |---|---|
@@ -329,7 +329,7 @@ with a signal node.
 | `outp`, `outn` | outputs; `outp` rises with `inp` |
 | `ccp`, `ccn` | shared Cc nodes of the `outp` and `outn` sides |
 | `vcmc` | gate of the M9 loads, driven by the output CMFB |
-| `ibias` | reference current, 1 uA drawn out of the pin to a sink |
+| `ibias` | reference current, 1 uA drawn out of the pin to a sink, which must be switched off with the slice |
 | `en`, `enb` | enable and its complement |
 | `vdda`, `vss` | supply and ground |
 
@@ -357,12 +357,21 @@ instance a finger.
 
 `signoff run signoff/slice.toml` holds the extracted layout to the locked rows at the 13 corners,
 and `signoff sim signoff/slice.toml ac --corner tt_1v80_27c` runs one bench while you design (add
-`--schematic` to run the committed netlist instead). The
-benches hold the inputs at `vcm` = 0.75 V, put Cc2 = 2.4 pF from each Cc node to its output and
-1.1 pF on each output (Cc2 + dCc = 4.0 pF in the unity-feedback benches of p1), and keep the output common mode at `vcm` with an ideal loop on `vcmc`, which stands
-in for the switched-capacitor CMFB of the C2V stage. The ac bench prints a DC gain of the wrong
-sign negated, because stage 1 then regenerates. `idd_ua` is the `vdda` current, which holds the
-reference current, since the reference is drawn from `vdda` through the slice's own diode.
+`--schematic` to run the committed netlist instead). The benches hold the inputs at `vcm` =
+0.75 V, put Cc2 = 2.4 pF from each Cc node to its output and 1.1 pF on each output, and keep the
+output common mode at `vcm` with an ideal loop on `vcmc`, which stands in for the
+switched-capacitor CMFB of the C2V stage. The unity-feedback benches of p1 carry Cc2 + dCc =
+4.0 pF instead of Cc2. The p1 loop bench (`benches/slice_p1loop.sp`) puts no load on the outputs
+and 2.45 pF (Cs0, Cp and Ccmfb) on each summing node, which the feedback joins to an output.
+`p1_pm_deg` is the margin under that load, and a lighter load gives a lower margin. The ac bench
+prints a DC gain of the wrong sign negated, because stage 1 then regenerates. `idd_ua` is the
+`vdda` current, which holds the reference current, since the reference is drawn from `vdda`
+through the slice's own diode.
+
+A disabled slice ties its `ibias` to `vdda`, and `idd_off_ua` is measured with no reference
+current. A sink left on draws its 1 uA from `vdda` through that tie, and with three such slices
+the C2V stage misses its `mid_scale_pct` row, which holds the current of four slices within 5 % of
+four times that of one. The amplifier must therefore switch off the sink of every disabled slice.
 
 ### Slice layout
 
@@ -417,14 +426,14 @@ named), or of 40 mismatch samples at each named corner, on the schematic and aft
 | `rc_switch_kohm`, over 0.3 V to 1.5 V | 2.46 kohm at ss, 1.62 V, -40 C | 2.46 kohm | at most 4.7 kohm |
 | `stage1_gds_sign`, 40 samples at ss_1v62_m40c and ff_1v98_125c | 6.81 uS | 7.17 uS | above 0 |
 | `overload_recovery_ns`, same samples, with Cc2 + dCc | 3411 ns | 3630 ns | back within the 5 us window |
-| `p1_pm_deg`, the lesser of one and four slices, with Cc2 + dCc | 59.6 deg at ss, 1.98 V, -40 C | 37.4 deg at ss, 1.98 V, -40 C, missed | at least 55 deg |
+| `p1_pm_deg`, the lesser of one and four slices, with Cc2 + dCc, 2.45 pF on each summing node and no output load | 59.6 deg at ss, 1.98 V, -40 C | 37.4 deg at ss, 1.98 V, -40 C, missed | at least 55 deg |
 | `swing_gain_db`, at 1 V differential output | 62.14 dB at ss, 1.62 V, 125 C | 62.14 dB at ss, 1.62 V, 125 C | at least 60 dB |
 | `slew_v_per_us`, four slices, each output, with Cc2 | 2.445 V/us at ss, 1.98 V, -40 C | 2.095 V/us at tt, 1.8 V, 27 C | at least 2 V/us |
 | `gbw_mhz`, gain times frequency at 10 kHz, with Cc2 | 3.16 MHz to 4.17 MHz (3.63 MHz at tt) | 3.14 MHz to 4.15 MHz (3.61 MHz at tt) | 3.7 MHz in the reference thesis (stretch) |
 | `cin_ff`, differential input capacitance a side | 359 fF to 445 fF | 486 fF to 572 fF | |
 | `cin_off_ff`, the same with the slice disabled | 510 fF to 985 fF | 632 fF to 1107 fF | |
 | `c1_ff`, stage-1 output capacitance a side | 194 fF to 222 fF | 436 fF to 465 fF | |
-| `idd_off_ua`, disabled slice | 0.14 uA at ff, 1.98 V, 125 C | 0.14 uA | |
+| `idd_off_ua`, disabled slice with its `ibias` sink off | 0.14 uA at ff, 1.98 V, 125 C | 0.14 uA | |
 | area | | 31357 um2, 295.96 um x 105.95 um | |
 
 The miss comes from wiring capacitance that the schematic sizing never saw. At tt, 1.8 V and 27 C the extracted C1 reads 446 fF

@@ -32,8 +32,8 @@ In the order of `.subckt resistor_ds`:
 
 | Row | Measured | Corners | Netlist | Note |
 |---|---|---|---|---|
-| resistor_ra_kohm | resistor A end to end, 0.1 V across it about 0.75 V | all 13 | extracted | a resistor pair has no supply, so vdd moves nothing and only temperature changes between corners |
-| resistor_rb_kohm | resistor B end to end, 0.1 V across it about 0.75 V | all 13 | extracted | a resistor pair has no supply, so vdd moves nothing and only temperature changes between corners |
+| resistor_ra_kohm | resistor A end to end, 0.1 V across it about 0.75 V | all 13 | extracted | ngspice leaves out the temperature coefficients of the card's body, so these figures hold the body at its 25 C value at every corner and only the heads follow temperature. Design review P5 gives the card's values |
+| resistor_rb_kohm | resistor B end to end, 0.1 V across it about 0.75 V | all 13 | extracted | ngspice leaves out the temperature coefficients of the card's body, so these figures hold the body at its 25 C value at every corner and only the heads follow temperature. Design review P5 gives the card's values |
 | resistor_ratio_err | RA / RB - 1 after extraction | all 13 | extracted | a resistor pair has no supply, so vdd moves nothing and only temperature changes between corners |
 | resistor_ratio_3sigma | RA / RB - 1, 3 sigma about the mean of 40 mismatch samples | tt_1v80_27c, 3sigma of 40 mismatch samples | extracted | mismatch runs at the nominal corner in CI |
 
@@ -85,4 +85,4 @@ A sampled row gives the least and greatest value of its statistic (3sigma is thr
 | area | 426.82 | um2 | `resistor_ds.area_um2` of the lvs check |
 | wiring capacitance | 42.973 | fF | `resistor_ds.wiring_fF` of the pex check |
 
-Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit 40e99f471d11ddd7c1cced7237487a28a70aec36 and uncommitted changes.
+Figures from `signoff run signoff/primitives.toml` (verdict PASS), pages generated at commit dd9138c319a71647de9ad2275d2151765428aaba and uncommitted changes.
