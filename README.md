@@ -371,7 +371,7 @@ through the slice's own diode.
 A disabled slice ties its `ibias` to `vdda`, and `idd_off_ua` is measured with no reference
 current. A sink left on draws its 1 uA from `vdda` through that tie, and with three such slices
 the C2V stage misses its `mid_scale_pct` row, which holds the current of four slices within 5 % of
-four times that of one. The amplifier must therefore switch off the sink of every disabled slice.
+four times that of one.
 
 ### Slice layout
 
